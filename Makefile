@@ -4,13 +4,16 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 BUILD := build
+CONFIG := signoff/sylna.toml
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl sim test clean
+.PHONY: all netlists sim test signoff review clean
 
 all: netlists rtl
+
+include rtl/Makefile.inc
 
 netlists: $(NETLISTS)
 
@@ -20,6 +23,23 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(notdir $@) $<
 	@test -s $@
+
+# the channel at typical: notch response, its figures and a plot
+sim: all
+	$(PYTHON) benches/response.py --corner tt --out doc/plots/response_tt.png
+
+test: all
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run $(CONFIG)
+
+# design-review benches, run by hand at the corners they name
+review: all
+	signoff sim $(CONFIG) ota_dc --corner ss_cold --schematic --at code=15
+	signoff sim $(CONFIG) ota_dc --corner ff_hot --schematic --at code=0
+	signoff sim $(CONFIG) ota_noise --corner tt --schematic
+	signoff sim $(CONFIG) sampler --corner ss_cold
 
 clean:
 	rm -rf $(BUILD)

@@ -45,21 +45,18 @@ C {lab_pin.sym} 420 -160 0 1 {name=l15 lab=vdd}
 T {diode, same as each fold source} 440 -150 0 0 0.18 0.18 {}
 
 T {cascode gates} 740 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -270 0 0 {name=R2 W=0.35 L=32.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 -300 0 0 {name=l16 lab=vdd}
-C {lab_pin.sym} 800 -240 0 0 {name=l17 lab=sc}
-C {lab_pin.sym} 780 -270 0 0 {name=l18 lab=vss}
-T {a third of the replica: 30k and W/3 give 5.25 uA} 820 -290 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -160 0 0 {name=M4 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -190 0 1 {name=l19 lab=sc}
-C {lab_pin.sym} 780 -160 0 0 {name=l20 lab=vbp}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -160 0 0 {name=M4 L=1.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -190 0 1 {name=l19 lab=vdd}
+C {lab_pin.sym} 780 -160 0 0 {name=l20 lab=vbpc}
 C {lab_pin.sym} 820 -130 0 1 {name=l21 lab=vbpc}
 C {lab_pin.sym} 820 -160 0 1 {name=l22 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 800 -40 0 0 {name=R3 W=0.35 L=21.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 -70 0 0 {name=l23 lab=vbpc}
-C {lab_pin.sym} 800 -10 0 0 {name=l24 lab=vss}
-C {lab_pin.sym} 780 -40 0 0 {name=l25 lab=vss}
-T {20k puts vbpc near 0.1 V. The pfet threshold is so high that the PMOS cascodes want their gates close to ground.} 820 -60 0 0 0.18 0.18 {}
+T {Long PMOS diode: vbpc sits one fold-source drop plus one cascode Vsg below vdd, so it follows the supply and the pfet threshold and falls to ground at ss_cold.} 840 -150 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -40 0 0 {name=M13 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -70 0 1 {name=l23 lab=vbpc}
+C {lab_pin.sym} 780 -40 0 0 {name=l24 lab=vbn}
+C {lab_pin.sym} 820 -10 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 820 -40 0 1 {name=l95 lab=vss}
+T {half a bias unit, 5.25 uA} 840 -30 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -40 0 0 {name=C1 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -70 0 0 {name=l26 lab=vbpc}
 C {lab_pin.sym} 1000 -10 0 0 {name=l27 lab=vss}

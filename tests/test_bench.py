@@ -1,0 +1,216 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sylna import MeasurementError
+from sylna.bench import (
+    CLK_PERIOD, CLK_PHASE, SETTLE_CYCLES, counter_code, deepest_frequency, envelope,
+    rising_edges, window_start,
+)
+from sylna.trim import TIMEOUT_CODE
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "trimmed.py"
+STAND_IN = ROOT / "tests" / "cases" / "stand_in_channel.spice"
+BOLTZMANN = 1.380649e-23
+Q = 0.4
+
+
+# stand-in parts and runs
+def part(folder, **params):
+    """Copy of the stand-in with other default parameters."""
+    text = STAND_IN.read_text()
+    for name, value in params.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
+        assert count == 1, name
+    path = folder / "part.spice"
+    path.write_text(text)
+    return path
+
+
+def run_bench(folder, bench, netlist, temp=27, vdd=1.8):
+    init = folder / "init"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    header = folder / "header.spice"
+    header.write_text(f"* corner of the test\n.option seed=1\n.temp {temp}\n.param vdd={vdd}\n")
+    cells = folder / "cells.spice"
+    cells.write_text("* no cells\n")
+
+    environment = {
+        **os.environ,
+        "SPICE_USERINIT_DIR": str(init),
+        "SIGNOFF_HEADER": str(header),
+        "SIGNOFF_NETLIST": str(cells),
+        "SIGNOFF_DIR": str(folder),
+        "SIGNOFF_TEMP": str(temp),
+        "SIGNOFF_VDD": str(vdd),
+    }
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), bench, "--netlist", str(netlist)],
+        cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return result, figures
+
+
+def passed(result):
+    assert result.returncode == 0, result.stderr
+    return result
+
+
+def notch_frequency(f6, trim, temp=27, vdd=1.8, tempco=0.0, supply_coeff=0.0):
+    return f6 * math.sqrt((8 + trim) / 14) * (1 + tempco * (temp - 27)) * (1 + supply_coeff * (vdd - 1.8))
+
+
+def best_trim(f6, **conditions):
+    codes = {trim: 16 * 32e6 / notch_frequency(f6, trim, **conditions) for trim in range(16)}
+    return min(codes, key=lambda trim: abs(codes[trim] - 256))
+
+
+def notch_db(f0, frequency):
+    return 20 * math.log10(abs((f0**2 - frequency**2) / complex(f0**2 - frequency**2, frequency * f0 / Q)))
+
+
+# trim and notch
+@pytest.mark.parametrize(
+    "f6, temp, vdd, tempco, supply_coeff",
+    [
+        (2.5e6, 27, 1.8, 0.0, 0.0),
+        (1.75e6, -40, 1.62, 2e-3, 0.05),
+        (1.3e6, 85, 1.98, 2e-3, 0.05),
+    ],
+    ids=["fast", "slow_cold", "very_slow_hot"],
+)
+def test_trim_and_notch(tmp_path, f6, temp, vdd, tempco, supply_coeff):
+    netlist = part(tmp_path, f6=f6, tempco=tempco, supply_coeff=supply_coeff)
+    result, figures = run_bench(tmp_path, "notch", netlist, temp=temp, vdd=vdd)
+    passed(result)
+
+    # trimmed at 27 C and 1.8 V whatever the corner
+    trim = best_trim(f6, tempco=tempco, supply_coeff=supply_coeff)
+    assert figures["trim"] == trim
+    assert 1 <= figures["trim_reads"] <= 3
+    assert figures["trim_code"] == pytest.approx(16 * 32e6 / notch_frequency(f6, trim), abs=1)
+
+    # measured at the corner
+    f0 = notch_frequency(f6, trim, temp, vdd, tempco, supply_coeff)
+    assert figures["f_notch_mhz"] == pytest.approx(f0 / 1e6, rel=1e-4)
+    reference = notch_db(f0, 0.1e6)
+    assert figures["atten_2m_db"] == pytest.approx(reference - notch_db(f0, 2e6), abs=0.05)
+    assert figures["dev_0m5_db"] == pytest.approx(notch_db(f0, 0.5e6) - reference, abs=0.01)
+    assert figures["dev_8m_db"] == pytest.approx(notch_db(f0, 8e6) - reference, abs=0.01)
+    assert figures["cpu_s"] > 0
+
+
+def test_dead_oscillator_fails(tmp_path):
+    result, figures = run_bench(tmp_path, "notch", part(tmp_path, dead=1))
+    assert result.returncode != 0
+    assert "dead oscillator" in result.stderr
+    assert "atten_2m_db" not in figures
+
+
+def test_missing_netlist_fails(tmp_path):
+    result, _ = run_bench(tmp_path, "notch", tmp_path / "absent.spice")
+    assert result.returncode != 0
+    assert "missing netlist file" in result.stderr
+
+
+def test_simulation_error_fails(tmp_path):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text("* defines no channel\n")
+    result, _ = run_bench(tmp_path, "supply", netlist)
+    assert result.returncode != 0
+    assert result.stderr.strip()
+
+
+# other benches
+def test_noise(tmp_path):
+    result, figures = run_bench(tmp_path, "noise", STAND_IN)
+    passed(result)
+
+    # mixer resistor and the stand-in's 100 kohm, the latter behind the coupling
+    omega = 2 * math.pi * 0.7e6
+    mixer = 1 / complex(1 / 20e3, omega * 2e-12)
+    coupling = mixer / (mixer + 1 / complex(0, omega * 100e-12))
+    kt4 = 4 * BOLTZMANN * 300.15
+    expected = math.sqrt(kt4 / 20e3 + kt4 / 100e3 / abs(coupling) ** 2) * 1e12
+    assert figures["in_pa_rthz"] == pytest.approx(expected, rel=0.01)
+    assert figures["in_pa_rthz"] < figures["folded_estimate_pa_rthz"] < 3 * figures["in_pa_rthz"]
+
+
+def test_thd(tmp_path):
+    result, figures = run_bench(tmp_path, "thd", part(tmp_path, hd2=0.1))
+    passed(result)
+
+    # 3 uA peak into the 100 kohm stand-in, then its own notch at 700 kHz
+    f0 = notch_frequency(2e6, figures["trim"])
+    amplitude = 3e-6 * 100e3 * 10 ** (notch_db(f0, 0.7e6) / 20)
+    assert figures["thd_pct"] == pytest.approx(100 * 0.1 * amplitude / 2, rel=0.02)
+
+
+def test_testmode(tmp_path):
+    result, figures = run_bench(tmp_path, "testmode", part(tmp_path, offset_pct=1.0, rise_us=6))
+    passed(result)
+    assert figures["f_error_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["amp_error_20us_pct"] == pytest.approx(100 * math.exp(-20 / 6), abs=0.2)
+    assert 0 <= figures["code_error"] <= 1
+
+
+def test_supply(tmp_path):
+    result, figures = run_bench(tmp_path, "supply", part(tmp_path, idd="0.8m"), vdd=1.98)
+    passed(result)
+    assert figures["idd_ma"] == pytest.approx(0.8 * 1.98 / 1.8, rel=1e-3)
+
+
+def test_tempco(tmp_path):
+    result, figures = run_bench(tmp_path, "tempco", part(tmp_path, tempco=1e-3), temp=-40)
+    passed(result)
+    assert figures["spread_pct"] == pytest.approx(6.7, rel=1e-3)
+
+
+# helpers
+def test_rising_edges_need_rearming():
+    time = np.linspace(0, 10, 1001)
+    square = 1.8 * (np.sin(2 * np.pi * time) > 0)
+    ripple = 0.9 + 0.2 * np.sin(2 * np.pi * 7 * time)
+    edges = rising_edges(time, np.where(time < 5.25, square, ripple), 1.8)
+    assert edges.size == 6
+    assert np.allclose(np.diff(edges), 1.0, atol=0.011)
+
+
+def test_counter_window_and_timeout():
+    start = window_start(1.0105e-6)
+    first = CLK_PHASE + 33 * CLK_PERIOD
+    assert start == pytest.approx(first + SETTLE_CYCLES * CLK_PERIOD)
+
+    edges = start + 3e-9 + 500e-9 * np.arange(20)
+    assert counter_code(edges, start) == 256
+    assert counter_code(edges[:16], start) == TIMEOUT_CODE
+    slow = start + 3e-9 + 2.1e-6 * np.arange(20)
+    assert counter_code(slow, start) == TIMEOUT_CODE
+
+
+def test_deepest_frequency_between_points():
+    freq = np.linspace(1e6, 4e6, 301)
+    gain = (freq - 2.0123e6) / 1e6 + 1e-4j
+    assert deepest_frequency(freq, gain) == pytest.approx(2.0123e6, rel=1e-9)
+    with pytest.raises(MeasurementError):
+        deepest_frequency(freq, freq - 0.5e6)
+
+
+def test_envelope_of_a_rising_sine():
+    time = np.linspace(0, 40e-6, 40001)
+    values = 0.9 + 0.05 * (1 - np.exp(-time / 5e-6)) * np.sin(2 * np.pi * 2e6 * time)
+    centres, amplitudes = envelope(time, values, 0.0, 0.5e-6)
+    assert amplitudes[-1] == pytest.approx(0.05 * (1 - np.exp(-centres[-1] / 5e-6)), rel=2e-3)
