@@ -14,8 +14,8 @@ vvcm vcmsrc 0 {vcm}
 rvcm vcmsrc vcm 100k
 cvcm vcm 0 10p
 
-* ladder outputs: high impedance, 0.2 pF
-cs in 0 0.2p
+* ladder outputs, two cascoded copies
+cs in 0 20f
 iin 0 in dc 0 ac 0
 
 xdut vdd_tia 0 in out vcm bias tia

@@ -107,7 +107,7 @@ T {R_F = 200 kOhm turns 1.5 uA into 0.3 V} 1820 -270 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -60 0 0 {name=C2 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -90 0 0 {name=l54 lab=out}
 C {lab_pin.sym} 1800 -30 0 0 {name=l55 lab=in}
-T {C_F = 26 fF keeps the gain flat to 8 MHz with the 0.2 pF source} 1820 -70 0 0 0.18 0.18 {}
+T {C_F = 26 fF keeps the gain flat to 8 MHz with the 0.2 pF on in} 1820 -70 0 0 0.18 0.18 {}
 C {capa.sym} 1800 140 0 0 {name=C3 m=1 value=10f}
 C {lab_pin.sym} 1800 110 0 0 {name=l56 lab=out}
 C {lab_pin.sym} 1800 170 0 0 {name=l57 lab=vss}
@@ -132,3 +132,7 @@ C {lab_pin.sym} 780 400 0 0 {name=l67 lab=bias}
 C {lab_pin.sym} 820 430 0 1 {name=l68 lab=vss}
 C {lab_pin.sym} 820 400 0 1 {name=l69 lab=vss}
 T {tail, two units (21 uA)} 840 410 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -60 0 0 {name=C4 model=cap_mim_m3_1 W=9.85 L=9.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 -90 0 0 {name=l90 lab=in}
+C {lab_pin.sym} 2100 -30 0 0 {name=l91 lab=vss}
+T {0.2 pF on in sets the feedback factor at high frequency. The ladder's own output is only about 20 fF, and without this the loop rang at 620 MHz while the sampler held.} 2120 -70 0 0 0.18 0.18 {}
