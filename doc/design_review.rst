@@ -31,7 +31,7 @@ First review of the plan
    * - R3
      - high
      - The A-node loops ring at sqrt(2)*gm/(2*pi*C_A) and are unstable with slow mirrors.
-     - Seen on the first OTA at 47 MHz (doc/failures/a_node_ringing.md). Fast OTA (16 degrees at 100 MHz) and a series 20 kOhm, 100 fF damper on each A node.
+     - Seen on the first OTA at 47 MHz (doc/failures/a_node_ringing.md). Fast OTA (16 degrees at 100 MHz) and a series 16 kOhm, 66 fF damper on each A node.
      - ``ladder_stb`` at every corner.
    * - R4
      - high
@@ -46,7 +46,7 @@ First review of the plan
    * - R6
      - medium
      - Capacitance on the A nodes costs gain at 8 MHz.
-     - The damper is resistive at the ringing frequency. A plain 150 fF capacitor cost 0.3 dB more at 8 MHz.
+     - The series RC damper adds loss at the ringing frequency. A plain 150 fF capacitor cost 0.3 dB more at 8 MHz.
      - ``notch`` dev_8m_db at every corner and temperature end.
    * - R7
      - medium

@@ -32,8 +32,8 @@ xcl2 i2 vss sky130_fd_pr__cap_mim_m3_1 W=83.18 L=83.18 MF=1 m=1
 xcc2 c2 vss sky130_fd_pr__cap_mim_m3_1 W=28.89 L=28.89 MF=1 m=1
 
 * A-node damper
-xrd2 a2 ad2 vss sky130_fd_pr__res_high_po W=0.35 L=21.54 mult=1 m=1
-xcd2 ad2 vss sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xrd2 a2 ad2 vss sky130_fd_pr__res_high_po W=0.35 L=17.2 mult=1 m=1
+xcd2 ad2 vss sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=1
 
 * loss and negative gm on c2
 xtest vdd vss c2 vcm iptat test_en run c2_test

@@ -28,10 +28,10 @@ xcc1 i1 vss sky130_fd_pr__cap_mim_m3_1 W=78.86 L=78.86 MF=1 m=1
 xcl1 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.53 L=30.53 MF=1 m=1
 
 * A-node damper
-* The series RC adds about 50 uS of damping near 60 MHz, where the A-node loops ring,
-* and costs 0.1 dB at 8 MHz.
-xrd1 a1 ad1 vss sky130_fd_pr__res_high_po W=0.35 L=21.54 mult=1 m=1
-xcd1 ad1 vss sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+* 16 kOhm and 66 fF damp the A-node loops near their ringing frequency
+* and cost about 0.2 dB at 8 MHz. 50 fF with 30 kOhm let them ring.
+xrd1 a1 ad1 vss sky130_fd_pr__res_high_po W=0.35 L=17.2 mult=1 m=1
+xcd1 ad1 vss sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=1
 .ends
 
 * Section 3: INT3, RES3, DIF3 with C_C3 on i3 and C_L3 on c3
@@ -62,6 +62,6 @@ xcc3 i3 vss sky130_fd_pr__cap_mim_m3_1 W=78.86 L=78.86 MF=1 m=1
 xcl3 c3 vss sky130_fd_pr__cap_mim_m3_1 W=30.53 L=30.53 MF=1 m=1
 
 * A-node damper
-xrd3 a3 ad3 vss sky130_fd_pr__res_high_po W=0.35 L=21.54 mult=1 m=1
-xcd3 ad3 vss sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92 MF=1 m=1
+xrd3 a3 ad3 vss sky130_fd_pr__res_high_po W=0.35 L=17.2 mult=1 m=1
+xcd3 ad3 vss sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=1
 .ends
