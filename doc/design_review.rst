@@ -26,7 +26,7 @@ First review of the plan
    * - R2
      - high
      - A tanh limiter fast enough to start in 3 us settles at 217 mV on c2 and pulls the oscillator 6 to 12 % low.
-     - A gated res_high_po loss G_T of 15 uS on c2 and a weak-inversion negative-gm cell of about 1.15 G_T, biased from the PTAT/R current of the bias cell (``c2_test``).
+     - A gated res_high_po loss G_T of 15 uS on c2 and a weak-inversion negative-gm cell of about 1.3 G_T, biased from the PTAT/R current of the bias cell (``c2_test``).
      - ``testmode`` rows at every corner, with the c2 amplitude printed (amp_final_mv).
    * - R3
      - high

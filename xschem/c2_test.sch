@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Test-mode cells on c2: a gated res_high_po loss G_T and a weak-inversion negative-gm cell} -40 -420 0 0 0.3 0.3 {}
-T {Both scale as 1/R of the same resistor type, so g_neg/G_T (about 1.15) holds over trim, process and temperature.} -40 -385 0 0 0.22 0.22 {}
+T {Both scale as 1/R of the same resistor type, so g_neg/G_T (about 1.3) holds over trim, process and temperature.} -40 -385 0 0 0.22 0.22 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=c2}
@@ -49,23 +49,23 @@ C {lab_pin.sym} 920 -290 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 880 -260 0 0 {name=l20 lab=pd}
 C {lab_pin.sym} 920 -230 0 1 {name=l21 lab=c2}
 C {lab_pin.sym} 920 -260 0 1 {name=l22 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -140 0 0 {name=M5 L=1 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -140 0 0 {name=M5 L=0.25 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -170 0 1 {name=l23 lab=pd}
 C {lab_pin.sym} 580 -140 0 0 {name=l24 lab=c2}
 C {lab_pin.sym} 620 -110 0 1 {name=l25 lab=tn}
 C {lab_pin.sym} 620 -140 0 1 {name=l26 lab=vss}
-T {W/L 20 keeps the pair in weak inversion, so g_neg = I/(2 n U_T)} 640 -130 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -140 0 0 {name=M6 L=1 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 20 keeps the pair in weak inversion, so g_neg = I/(2 n U_T). Short L keeps its gate off c2.} 640 -130 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -140 0 0 {name=M6 L=0.25 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -170 0 1 {name=l27 lab=c2}
 C {lab_pin.sym} 880 -140 0 0 {name=l28 lab=vcm}
 C {lab_pin.sym} 920 -110 0 1 {name=l29 lab=tn}
 C {lab_pin.sym} 920 -140 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 760 -20 0 0 {name=M7 L=4 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -20 0 0 {name=M7 L=4 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -50 0 1 {name=l31 lab=tn}
 C {lab_pin.sym} 740 -20 0 0 {name=l32 lab=tg}
 C {lab_pin.sym} 780 10 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 780 -20 0 1 {name=l34 lab=vss}
-T {tail 1.25 times iptat: g_neg about 1.15 G_T} 800 -10 0 0 0.18 0.18 {}
+T {tail 1.4 times iptat: g_neg about 1.3 G_T, for a start well inside 20 us} 800 -10 0 0 0.18 0.18 {}
 
 T {tail bias and gating} 540 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=M8 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
