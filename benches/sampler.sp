@@ -3,11 +3,11 @@ SYLNA ADC sampler alone: track error over the whole TIA swing
 
 vdd vdd 0 {vdd}
 
-* TIA output stand-in: 700 kHz, 0.3 V peak, about 1 kOhm
+* TIA output stand-in, 700 kHz and 0.3 V peak behind 1 kOhm
 vsig sig 0 dc {vmid} sin({vmid} {amp} 700k)
 rsig sig in 1k
 
-* clk32 through 50 Ohm with 1 ns edges, high = track
+* clk32 through 50 Ohm with 1 ns edges, track while high
 vclk clkdrv 0 pulse(0 {vdd} 10n 1n 1n 14.625n 31.25n)
 rclk clkdrv clk 50
 

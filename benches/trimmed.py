@@ -23,10 +23,14 @@ def main(argv=None):
         "--netlist", action="append", metavar="FILE",
         help="channel netlist in place of the project's own (repeat for more files)",
     )
+    parser.add_argument(
+        "--counter", metavar="IMAGE",
+        help="compiled counter for the channel bench in place of build/rtl/counter.vvp",
+    )
     arguments = parser.parse_args(argv)
 
     try:
-        figures, reads = run(arguments.bench, netlists=arguments.netlist)
+        figures, reads = run(arguments.bench, netlists=arguments.netlist, counter=arguments.counter)
     except (MeasurementError, OSError) as error:
         print(f"trimmed.py {arguments.bench}: {error}", file=sys.stderr)
         return 1

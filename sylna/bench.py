@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import time
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -12,7 +13,7 @@ from . import DeadOscillatorError, MeasurementError, finite_array, finite_number
 from .code import PERIODS, code_error, expected_code
 from .ngspice import Session
 from .noise import folded_noise_estimate, input_noise_pa_rthz
-from .spectrum import thd_pct
+from .spectrum import rejection_db, thd_pct
 from .trim import FIRST_TRIM, TIMEOUT_CODE, TrimSearch, check_trim, target_code
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -76,7 +77,22 @@ SPUR = 2.0e6
 PASSBAND_HIGH = 8e6
 TEMPCO_TEMPS = (-40.0, 27.0, 85.0)
 
-BENCHES = ("notch", "thd", "noise", "testmode", "supply", "tempco")
+# channel bench
+COUNTER_IMAGE = ROOT / "build" / "rtl" / "counter.vvp"
+COUNTER_BITS = 10
+RESET_RELEASE = 0.2e-6
+READ_HOLD = 2 * CLK_PERIOD
+READ_CLEAR = 8 * CLK_PERIOD
+READ_SPAN = TEST_DELAY + (SETTLE_CYCLES + TIMEOUT_CYCLES + 32) * CLK_PERIOD
+MAX_READS = 3
+TWO_TONE_PEAK = 1.5e-6
+REJECTION_SETTLE = 15e-6
+REJECTION_WINDOW = 10e-6
+REJECTION_MAX_STEP = 5e-9
+REJECTION_RELTOL = 1e-4
+SAMPLE_MATCH = 1e-6
+
+BENCHES = ("notch", "thd", "noise", "testmode", "supply", "tempco", "channel")
 
 
 class BenchError(MeasurementError):
@@ -91,6 +107,7 @@ class Conditions:
     test: bool = False
     clock: bool = False
     tone: float = 0.0
+    spur: float = 0.0
 
 
 # waveform helpers
@@ -206,10 +223,24 @@ def corner_from_environment(environment=None):
     }
 
 
+def counter_image(path=None):
+    """Absolute path of the compiled counter, checked before ngspice sees it.
+
+    A missing image can leave ngspice hanging instead of failing, and ngspice
+    lowers the case of sim_args, so both are caught here.
+    """
+    image = Path(COUNTER_IMAGE if path is None else path).resolve()
+    if not image.is_file():
+        raise BenchError(f"counter image {image} is missing, run `make rtl` first")
+    if str(image) != str(image).lower():
+        raise BenchError(f"counter image path {image} has capitals, and ngspice lowers sim_args")
+    return image
+
+
 class TrimmedChannel:
     """The channel in its bench, loaded once, trimmed and then measured."""
 
-    def __init__(self, bench, header, cells, folder, temp, vdd, netlists=None):
+    def __init__(self, bench, header, cells, folder, temp, vdd, netlists=None, counter=None):
         if bench not in BENCHES:
             raise BenchError(f"unknown bench '{bench}', expected one of {', '.join(BENCHES)}")
         self.bench = bench
@@ -225,22 +256,33 @@ class TrimmedChannel:
             raise BenchError("missing netlist file: " + ", ".join(missing))
         self.includes = [path.resolve() for path in files]
 
+        image = counter_image(counter) if bench == "channel" else None
+
         self.deck = self.folder / f"trimmed_{bench}.sp"
         self.deck.write_text("\n".join(self.deck_lines()) + "\n")
         self.session = Session()
-        self.session.load(self.deck.read_text().splitlines())
+        if image is None:
+            self.session.load(self.deck.read_text().splitlines())
+        else:
+            self.counter_deck = self.folder / f"trimmed_{bench}_counter.sp"
+            self.counter_deck.write_text("\n".join(self.deck_lines(image)) + "\n")
+            self.session.load(self.counter_deck.read_text().splitlines())
 
         self.conditions = None
         self.reads = {}
         self.trim = None
+        self.now = None
+        self.first_point = None
+        self.code_check = None
 
-    def deck_lines(self):
+    def deck_lines(self, counter=None):
         lines = [f"SYLNA trimmed channel, {self.bench} bench"]
         lines += [f".include {path}" for path in self.includes]
+        if self.bench == "channel":
+            lines += ["", "* KLU runs the long transients of this bench about a quarter faster", ".options klu"]
+        else:
+            lines += ["", "* KLU can't run .noise", ".options sparse"]
         lines += [
-            "",
-            "* KLU can't run .noise",
-            ".options sparse",
             "",
             "* supply",
             "vsupply vdd 0 dc {vdd}",
@@ -250,6 +292,10 @@ class TrimmedChannel:
             "cmixer mixer 0 2p",
             "iac 0 mixer dc 0 ac 1",
             f"isignal 0 mixer dc 0 sin(0 0 {TONE:g} 0 0 0)",
+        ]
+        if self.bench == "channel":
+            lines.append(f"ispur 0 mixer dc 0 sin(0 0 {SPUR:g} 0 0 0)")
+        lines += [
             "ccouple mixer couple 100p",
             "vin couple iin dc 0",
             "",
@@ -267,9 +313,33 @@ class TrimmedChannel:
             "rtemperature temperature 0 1k",
             "",
             "xchannel " + " ".join("0" if pin == "vss" else pin for pin in CHANNEL_PINS) + " channel",
-            ".end",
         ]
+        if counter is not None:
+            lines += self._counter_lines(counter)
+        lines.append(".end")
         return lines
+
+    @staticmethod
+    def _counter_lines(image):
+        bits = range(COUNTER_BITS - 1, -1, -1)
+        digital = " ".join(f"dcode{bit}" for bit in bits) + " ddone"
+        analog = " ".join(f"code{bit}" for bit in bits) + " done"
+        threshold = TRIM_VDD / 2
+        return [
+            "",
+            "* counter in Icarus, out of reset before the first read",
+            f'.model counter_rtl d_cosim simulation="ivlng" sim_args=["{image}"]',
+            f"vreset reset_source 0 pulse(0 {TRIM_VDD:g} {RESET_RELEASE:g} {EDGE:g} {EDGE:g} 1 2)",
+            "rreset reset_source rst_n 50",
+            "",
+            "* Equal thresholds keep every input out of X, because Icarus takes",
+            "* 0 to X and X to 1 as two rising edges.",
+            "acounter_in [clk32 rst_n test_en clk_osc] [dclk32 drst_n dtest_en dclk_osc] counter_in",
+            f".model counter_in adc_bridge in_low={threshold:g} in_high={threshold:g}",
+            f"acounter [dclk32 drst_n dtest_en dclk_osc] [{digital}] counter_rtl",
+            f"acounter_out [{digital}] [{analog}] counter_out",
+            ".model counter_out dac_bridge out_low=0 out_high=1 out_undef=0.5",
+        ]
 
     # sources
     @staticmethod
@@ -282,8 +352,12 @@ class TrimmedChannel:
         return f"0 {high:g} 0 {EDGE:g} {EDGE:g} {width:g} {CLK_PERIOD:g}"
 
     @staticmethod
-    def _test_pulse(high):
-        return f"0 {high:g} {TEST_DELAY:g} {EDGE:g} {EDGE:g} 1 2"
+    def _test_pulse(high, delay=TEST_DELAY, start=0.0):
+        return f"{start:g} {high:g} {delay:.12g} {EDGE:g} {EDGE:g} 1 2"
+
+    @staticmethod
+    def _trim_commands(trim, vdd):
+        return [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0.0:g}" for bit in range(4)]
 
     def apply(self, conditions):
         """Set temperature, supply and every source for the next analysis."""
@@ -296,9 +370,9 @@ class TrimmedChannel:
             f"alter @vtest[pulse] = [ {self._test_pulse(vdd if conditions.test else 0.0)} ]",
             f"alter @isignal[sin] = [ 0 {conditions.tone:g} {TONE:g} 0 0 0 ]",
         ]
-        for bit in range(4):
-            level = vdd if conditions.trim >> bit & 1 else 0.0
-            commands.append(f"alter vtrim{bit} dc={level:g}")
+        if self.bench == "channel":
+            commands.append(f"alter @ispur[sin] = [ 0 {conditions.spur:g} {SPUR:g} 0 0 0 ]")
+        commands += self._trim_commands(conditions.trim, vdd)
         for command in commands:
             self.session.command(command)
         self.conditions = conditions
@@ -311,7 +385,7 @@ class TrimmedChannel:
             self.session.command("save " + " ".join(saved))
 
     def _analyse(self, command):
-        self.session.command(command)
+        output = self.session.command(command)
 
         # option temp only counts if the devices took it
         lines = self.session.command("print @rtemperature[temp]")
@@ -321,6 +395,7 @@ class TrimmedChannel:
             raise BenchError(f"device temperature can't be read: {lines}") from None
         if not math.isclose(printed, self.conditions.temp, abs_tol=1e-6):
             raise BenchError(f"devices simulate at {printed:g} C instead of {self.conditions.temp:g} C")
+        return output
 
     def transient(self, stop, max_step, saved):
         self._prepare(saved)
@@ -375,8 +450,89 @@ class TrimmedChannel:
         frequency = PERIODS * F_CLK / last_code
         return frequency * ((8 + trim) / (8 + last_trim)) ** TRIM_EXPONENT
 
+    # trim through the co-simulated counter
+    def read_counter(self, trim):
+        """Code of the counter at one trim, read as one more stretch of a single transient.
+
+        Icarus runs only once in a process, so every read continues the same
+        transient. test_en rises, the run halts when done does, and test_en
+        then falls so that done clears before the next read.
+        """
+        trim = check_trim(trim)
+        vdd = TRIM_VDD
+        if self.now is None:
+            self.apply(Conditions(temp=TRIM_TEMP, vdd=vdd, trim=trim, test=True, clock=True))
+            rise = TEST_DELAY
+            self._prepare(["clk_osc", "done", "out", "vsupply#branch"]
+                          + [f"code{bit}" for bit in range(COUNTER_BITS)])
+        else:
+            rise = self.now + TEST_DELAY
+            for command in self._trim_commands(trim, vdd):
+                self.session.command(command)
+            self.session.command(f"alter @vtest[pulse] = [ {self._test_pulse(vdd, rise)} ]")
+        begin = self.now or 0.0
+        crossing = rise + EDGE / 2
+        limit = window_start(crossing) + (TIMEOUT_CYCLES + 4) * CLK_PERIOD
+
+        # test_en high until done
+        halted = self._run_until("v(done) > 0.5", f"time > {limit:.12g}")
+        if self.session.vector("done")[-1] <= 0.5:
+            raise BenchError(f"done never rose in the read at trim {trim}")
+        fall = halted + READ_HOLD
+        self.session.command(f"alter @vtest[pulse] = [ {self._test_pulse(0.0, fall, start=vdd)} ]")
+        self._run_until(f"time > {fall + READ_CLEAR:.12g}")
+
+        # code at done
+        time_values = self.session.vector("time")
+        inside = time_values >= begin
+        time_values = time_values[inside]
+        done = self.session.vector("done")[inside]
+        if done[-1] > 0.5:
+            raise BenchError(f"done stays asserted after test_en fell in the read at trim {trim}")
+        rises = rising_edges(time_values, done, 1.0)
+        rises = rises[rises > crossing]
+        if rises.size != 1:
+            raise BenchError(f"done rose {rises.size} times in the read at trim {trim}")
+        code = 0
+        for bit in range(COUNTER_BITS):
+            wave = self.session.vector(f"code{bit}")[inside]
+            level = float(np.interp(rises[0] + CLK_PERIOD / 2, time_values, wave))
+            if 0.1 < level < 0.9:
+                raise BenchError(f"code bit {bit} is undefined ({level:.3g} V) in the read at trim {trim}")
+            code |= (level > 0.5) << bit
+
+        if not self.reads and code != TIMEOUT_CODE:
+            self.first_point = {name: self.session.vector(name)[0] for name in ("out", "vsupply#branch")}
+            edges = rising_edges(time_values, self.session.vector("clk_osc")[inside], vdd)
+            expected = expected_code(edges, CLK_PERIOD, window_start(crossing), CLK_PHASE)
+            self.code_check = abs(code - expected)
+        self.reads[trim] = code
+        return code
+
+    def _run_until(self, *conditions):
+        """Start or resume the counter transient until a condition holds, and return its time."""
+        for condition in conditions:
+            self.session.command(f"stop when {condition}")
+        if self.now is None:
+            output = self._analyse(f"tran {MAX_STEP:g} {MAX_READS * READ_SPAN:g} 0 {MAX_STEP:g}")
+            warnings = [line for line in output if "co-simulator" in line]
+            if warnings:
+                raise BenchError("the counter image did not load into d_cosim:\n" + "\n".join(warnings))
+        else:
+            self.session.command("resume")
+
+        # A stop stays armed after it fires. Breakpoints share their numbers
+        # with the saves, so only the stops are deleted.
+        for line in self.session.command("status"):
+            match = re.match(r"\s*(\d+)\s+stop\b", line)
+            if match:
+                self.session.command(f"delete {match.group(1)}")
+        self.now = float(self.session.vector("time")[-1])
+        return self.now
+
     def run_trim(self):
-        search = TrimSearch(self.read, target_code(OSCILLATOR_OFFSET_PCT), TRIM_EXPONENT)
+        read = self.read_counter if self.bench == "channel" else self.read
+        search = TrimSearch(read, target_code(OSCILLATOR_OFFSET_PCT), TRIM_EXPONENT)
         try:
             result = search.run()
         except DeadOscillatorError as error:
@@ -504,6 +660,52 @@ class TrimmedChannel:
         spread = max(abs(value - reference) for value in notches.values()) / reference
         return {"spread_pct": 100.0 * spread}
 
+    def measure_channel(self):
+        # The counter's Icarus engine can't run twice in one process, so the
+        # tones go into a second copy of the channel without it. Loading with
+        # the same seed gives the same mismatch sample, which the operating
+        # point at the first read confirms.
+        self.session.load(self.deck.read_text().splitlines())
+        self.apply(Conditions(temp=TRIM_TEMP, vdd=TRIM_VDD, trim=FIRST_TRIM, test=True, clock=True))
+        self._prepare(list(self.first_point))
+        self._analyse("op")
+        for name, value in self.first_point.items():
+            copy = self.session.vector(name)[0]
+            if not math.isclose(copy, value, rel_tol=SAMPLE_MATCH, abs_tol=1e-12):
+                raise BenchError(
+                    f"{name} is {copy:.9g} without the counter and {value:.9g} with it, so the copies differ"
+                )
+
+        # source levels for 1.5 uA peak of each tone into iin
+        self.apply(self.at_corner())
+        levels = {}
+        gains = {}
+        for frequency in (TONE, SPUR):
+            out, current = self.source_gain(frequency)
+            if abs(current) == 0:
+                raise BenchError(f"no mixer current reaches iin at {frequency / 1e6:g} MHz")
+            levels[frequency] = TWO_TONE_PEAK / abs(current)
+            gains[frequency] = out / current
+
+        # The default reltol of 1e-3 leaves a spur floor near 50 dB down that
+        # moves with the solver, so this run takes a tighter one.
+        self.apply(self.at_corner(clock=True, tone=levels[TONE], spur=levels[SPUR]))
+        self.session.command(f"option reltol={REJECTION_RELTOL:g}")
+        stop = REJECTION_SETTLE + REJECTION_WINDOW
+        time_values, waves = self.transient(stop, REJECTION_MAX_STEP, ["hold"])
+
+        # The sampler holds while clk32 is low, so the ADC sees hold as it is
+        # just before each rising edge of clk32.
+        first = math.ceil(REJECTION_SETTLE / CLK_PERIOD - 1e-6)
+        last = math.floor(stop / CLK_PERIOD + 1e-6)
+        sample_times = CLK_PERIOD * np.arange(first, last + 1)
+        held = np.interp(sample_times, time_values, waves["hold"])
+        return {
+            "rejection_db": rejection_db(sample_times, held, TONE, SPUR),
+            "ac_rejection_db": db(gains[TONE]) - db(gains[SPUR]),
+            "code_check_counts": self.code_check,
+        }
+
     def measure(self):
         figures = getattr(self, f"measure_{self.bench}")()
         for name, value in figures.items():
@@ -511,12 +713,12 @@ class TrimmedChannel:
         return figures
 
 
-def run(bench, netlists=None, environment=None):
+def run(bench, netlists=None, environment=None, counter=None):
     """Trim and measure one bench at the corner that signoff sets, as {name: value}."""
     corner = corner_from_environment(environment)
     channel = TrimmedChannel(
         bench, corner["header"], corner["cells"], corner["folder"], corner["temp"], corner["vdd"],
-        netlists=netlists,
+        netlists=netlists, counter=counter,
     )
     result = channel.run_trim()
     figures = channel.measure()

@@ -10,7 +10,7 @@ import pytest
 
 from sylna import MeasurementError
 from sylna.bench import (
-    CLK_PERIOD, CLK_PHASE, SETTLE_CYCLES, counter_code, deepest_frequency, envelope,
+    CLK_PERIOD, CLK_PHASE, SETTLE_CYCLES, counter_code, counter_image, deepest_frequency, envelope,
     rising_edges, window_start,
 )
 from sylna.trim import TIMEOUT_CODE
@@ -34,7 +34,7 @@ def part(folder, **params):
     return path
 
 
-def run_bench(folder, bench, netlist, temp=27, vdd=1.8):
+def run_bench(folder, bench, netlist, temp=27, vdd=1.8, options=()):
     init = folder / "init"
     init.mkdir(exist_ok=True)
     (init / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
@@ -53,7 +53,7 @@ def run_bench(folder, bench, netlist, temp=27, vdd=1.8):
         "SIGNOFF_VDD": str(vdd),
     }
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), bench, "--netlist", str(netlist)],
+        [sys.executable, str(SCRIPT), bench, "--netlist", str(netlist), *options],
         cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120,
     )
     figures = {}
@@ -177,6 +177,50 @@ def test_tempco(tmp_path):
     result, figures = run_bench(tmp_path, "tempco", part(tmp_path, tempco=1e-3), temp=-40)
     passed(result)
     assert figures["spread_pct"] == pytest.approx(6.7, rel=1e-3)
+
+
+# whole channel with the counter in d_cosim
+def test_channel(tmp_path):
+    # trims to 1.975 MHz, so 2.0 MHz sits on the notch's flank
+    f6 = 2.05e6
+    result, figures = run_bench(tmp_path, "channel", part(tmp_path, f6=f6))
+    passed(result)
+
+    trim = best_trim(f6)
+    assert figures["trim"] == trim
+    assert 2 <= figures["trim_reads"] <= 3
+    assert figures["trim_code"] == pytest.approx(16 * 32e6 / notch_frequency(f6, trim), abs=1)
+    assert figures["code_check_counts"] <= 1
+
+    # equal tones into iin, then the stand-in's notch alone
+    f0 = notch_frequency(f6, trim)
+    expected = notch_db(f0, 0.7e6) - notch_db(f0, 2e6)
+    assert figures["rejection_db"] == pytest.approx(expected, abs=0.3)
+    assert figures["ac_rejection_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["cpu_s"] > 0
+
+
+def test_channel_dead_oscillator_fails(tmp_path):
+    result, figures = run_bench(tmp_path, "channel", part(tmp_path, dead=1))
+    assert result.returncode != 0
+    assert "dead oscillator" in result.stderr
+    assert "6: 1023" in result.stderr
+    assert "rejection_db" not in figures
+
+
+def test_missing_counter_image_fails(tmp_path):
+    options = ("--counter", str(tmp_path / "absent.vvp"))
+    result, figures = run_bench(tmp_path, "channel", STAND_IN, options=options)
+    assert result.returncode != 0
+    assert "counter image" in result.stderr and "make rtl" in result.stderr
+    assert not figures
+
+
+def test_counter_image_needs_a_lowercase_path(tmp_path):
+    image = tmp_path / "Counter.vvp"
+    image.write_text("")
+    with pytest.raises(MeasurementError, match="capitals"):
+        counter_image(image)
 
 
 # helpers

@@ -30,7 +30,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 -60 0 0 {name=R2 W=0.35 L=199 model=res_high_
 C {lab_pin.sym} 0 -90 0 0 {name=l8 lab=c2}
 C {lab_pin.sym} 0 -30 0 0 {name=l9 lab=rb}
 C {lab_pin.sym} -20 -60 0 0 {name=l10 lab=vss}
-T {185k. The divider sits near 1.15 V, about 0.1 V above vcm, so the rise of test_en releases c2 from a defined offset.} 20 -70 0 0 0.18 0.18 {}
+T {185k. The divider sits near 1.15 V, not at the test-mode rest point of c2, so the rise of test_en releases c2 from a defined offset.} 20 -70 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l11 lab=rb}
 C {lab_pin.sym} -20 40 0 0 {name=l12 lab=test_en}

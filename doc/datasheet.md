@@ -35,7 +35,7 @@ All figures here come from schematic simulations with junction areas and estimat
 
 ## Test mode and trim
 
-With test_en high the tails of sections 1 and 3, the input stage and the TIA are off. DIF2's outputs to c2 and A2 are parked and two test outputs, INT2 to c2 and DIF2 to i2, close C_L2 and C_C2 into a two-integrator loop at the resonator's frequency. The loss G_T and the negative-gm cell set the growth and the amplitude by their ratio, which holds over trim because both follow 1/R of res_high_po. The G_T divider sits about 0.1 V above vcm, so the rise of test_en releases c2 from a defined offset.
+With test_en high the tails of sections 1 and 3, the input stage and the TIA are off. DIF2's outputs to c2 and A2 are parked and two test outputs, INT2 to c2 and DIF2 to i2, close C_L2 and C_C2 into a two-integrator loop at the resonator's frequency. The loss G_T and the negative-gm cell set the growth and the amplitude by their ratio, which holds over trim because both follow 1/R of res_high_po. The G_T divider sits near 1.15 V rather than at the rest point of the loop, so the rise of test_en releases c2 from a defined offset.
 
 The counter waits 640 clk32 cycles after each rise of test_en, then counts clk32 cycles over 16 synchronised clk_osc periods. A window of 1023 cycles with no 17th edge gives code 1023 with done, so a dead oscillator never reads as a fast part. test_en low clears done.
 
