@@ -33,7 +33,7 @@ CHANNEL_PINS = (
 # trim conditions and characterisation
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-OSCILLATOR_OFFSET_PCT = 0.0
+OSCILLATOR_OFFSET_PCT = -1.7
 TRIM_EXPONENT = 0.5
 
 # clocks and test mode
@@ -555,12 +555,19 @@ class TrimmedChannel:
             if not math.isclose(freq[index], frequency, rel_tol=1e-6):
                 raise BenchError(f"the sweep missed {frequency:g} Hz")
             levels[frequency] = db(gain[index])
+        self.write_response(freq, gain)
         return {
             "atten_2m_db": levels[REFERENCE] - levels[SPUR],
             "f_notch_mhz": self.notch_frequency() / 1e6,
             "dev_0m5_db": levels[PASSBAND_LOW] - levels[REFERENCE],
             "dev_8m_db": levels[PASSBAND_HIGH] - levels[REFERENCE],
         }
+
+    def write_response(self, freq, gain):
+        with open(self.folder / "response.csv", "w") as file:
+            file.write("frequency_hz,gain_db\n")
+            for frequency, value in zip(freq, gain):
+                file.write(f"{frequency:.6g},{db(value):.4f}\n")
 
     def measure_noise(self):
         self.apply(self.at_corner())
