@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import sys
 import time
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -556,12 +557,19 @@ class TrimmedChannel:
                 raise BenchError(f"the sweep missed {frequency:g} Hz")
             levels[frequency] = db(gain[index])
         self.write_response(freq, gain)
-        return {
+        figures = {
             "atten_2m_db": levels[REFERENCE] - levels[SPUR],
-            "f_notch_mhz": self.notch_frequency() / 1e6,
             "dev_0m5_db": levels[PASSBAND_LOW] - levels[REFERENCE],
             "dev_8m_db": levels[PASSBAND_HIGH] - levels[REFERENCE],
         }
+
+        # A part with no notch still has a gain to report. Its notch frequency
+        # is left out, so that row fails on the missing figure.
+        try:
+            figures["f_notch_mhz"] = self.notch_frequency() / 1e6
+        except MeasurementError as error:
+            print(f"no notch frequency: {error}", file=sys.stderr)
+        return figures
 
     def write_response(self, freq, gain):
         with open(self.folder / "response.csv", "w") as file:
