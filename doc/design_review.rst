@@ -22,7 +22,7 @@ First review of the plan
      - high
      - A PMOS diode load over an NMOS pair and tail needs 1.8 to 1.9 V at ss and -40 C, so every OTA stops at 1.62 V.
      - Folded OTA with cascoded NMOS fold diodes and cascoded copies. The PMOS cascode gates sit near 0.1 V because the pfet threshold is about 1 V. Vgs-referenced vcm from the bias cell.
-     - ``ota_dc`` (``make review``) prints every device's vds - vdsat at ss_cold with trim 15 and at ff_hot with trim 0, and every row runs at ss_cold.
+     - ``ota_dc`` (``make review``) prints every device's vds - vdsat. The least margin was 23 mV at ss_cold with trim 15, 71 mV at ff_hot with trim 0 and 70 mV at tt with trim 6 (signoff sim, schematic). Every row runs at ss_cold.
    * - R2
      - high
      - A tanh limiter fast enough to start in 3 us settles at 217 mV on c2 and pulls the oscillator 6 to 12 % low.
@@ -36,12 +36,12 @@ First review of the plan
    * - R4
      - high
      - The kit's thermal noise is about 2.2 times 4kT*gm and NMOS flicker dominates at 700 kHz, so small mirrors give a noisy ladder.
-     - Not fixed. The devices were sized for the A-node loops first, and the OTA cell's own noise run shows flicker of the W=1 L=0.5 NMOS mirrors dominating (see the README). Mirror degeneration and larger areas are the next step.
+     - Not fixed. The devices were sized for the A-node loops first. The OTA cell's own noise run gives 9.5 pA/rtHz at one output at 700 kHz, of which each W=1 L=0.5 NMOS mirror device (fold diodes, cross copies, the output copy) adds about 4 pA/rtHz, nearly all flicker, and each pair device 2.7 pA/rtHz (``ota_noise``, signoff sim at tt). Mirror degeneration and larger areas are the next step.
      - ``ota_noise`` (``make review``) splits thermal and flicker noise by device, then the ``noise`` row at every corner (listed in signoff/pending).
    * - R5
      - medium
      - Output conductance moves the notch away from the oscillator, so the trim centres the oscillator and not the notch.
-     - Cascoded copies. The trim target is 256 corrected by the characterised oscillator-to-notch offset (``OSCILLATOR_OFFSET_PCT`` in ``sylna/bench.py``).
+     - Cascoded copies, and cross branches cascoded like the copies. The oscillator sits 1.7 % below the notch at tt (``testmode``, signoff sim), so the trim target is 256 / (1 - 0.017), set by ``OSCILLATOR_OFFSET_PCT`` in ``sylna/bench.py``. At ss_cold the two part by 15 % (signoff/pending).
      - ``testmode`` f_error_pct and ``notch`` f_notch_mhz at every corner.
    * - R6
      - medium
@@ -66,8 +66,8 @@ First review of the plan
    * - R10
      - medium
      - A transmission gate of small devices has 0.11 V of overdrive near 0.8 V at ss and 1.62 V, so sampled values lag.
-     - See the adc_sampler cell and its datasheet line.
-     - ``sampler`` (``make review``) at ss_cold, and THD and rejection measured on the sampled output.
+     - A bootstrapped NMOS switch (W=2 L=0.15) with an 80 fF boot capacitor. A transmission gate of W=7 L=0.15 devices gave 100 mV of tracking error at ss_cold in the same bench.
+     - ``sampler`` (``make review``) at ss_cold, 0.47 mV of tracking error (signoff sim, schematic), and THD and rejection measured on the sampled output.
    * - R11
      - medium
      - The 32 MHz sampler folds noise onto 700 kHz, which .noise can't show.
