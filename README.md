@@ -16,30 +16,30 @@ The trimmed response at tt is in `doc/plots/response_tt.png`. The design is desc
 
 All figures are from the schematic (no layout is drawn yet), simulated by `signoff run signoff/sylna.toml` with junction areas and estimated wire loads. Where a row holds over several conditions, the worst value is given with the condition that made it. No figure comes from the model, which is not built yet.
 
-| row | limit | figure | worst at | met |
-|---|---|---|---|---|
-| attenuation at 2.0 MHz after trim | >= 30 dB | 50.5 dB (53.9 at tt) | tt, -40 C, 1.98 V | yes |
-| attenuation, 12 mismatch samples | >= 30 dB | 50.0 dB | tt, sample 11 | yes |
-| notch frequency after trim | 1.76 to 2.24 MHz | 1.785 to 2.268 MHz (2.019 at tt) | ss_cold, -40 C, 1.62 V | no |
-| gain at 0.5 MHz against 100 kHz | +-1 dB | -0.26 dB | ff_hot, 85 C, 1.62 V | yes |
-| gain at 8 MHz against 100 kHz | +-1 dB | -1.25 dB (-0.78 at tt) | tt, 85 C, 1.62 V | no |
-| THD, 3 uA peak at 700 kHz, sampled output | <= 1 % | 0.43 % (0.11 at tt) | ss_cold | yes |
-| input-referred noise at 700 kHz, .noise | <= 15 pA/rtHz | 38.8 pA/rtHz | tt | no |
-| folded noise with the 32 MHz sampler (estimate from .noise) | none | 45.0 pA/rtHz | ff_hot | |
-| test-mode frequency against the notch | <= 3 % | 15.2 % (1.7 at tt, 2.5 at ff_hot) | ss_cold | no |
-| test-mode amplitude at 20 us against final | <= 10 % | 2.0 % | tt | yes |
-| code against 16 counted periods | <= 1 count | 0.70 | tt | yes |
-| supply current, test mode off | <= 1.1 mA | 0.79 mA | tt | yes |
-| TIA phase margin into the sampler | >= 45 deg | 59.9 deg | ff_hot | yes |
-| input stage phase margin with the mixer | >= 45 deg | 48.7 deg | ff_hot | yes |
-| ladder ripple 20 to 25 us after a 1 uA step | <= 1 mV | 0.031 mV | ff_hot | yes |
-| reference current after a supply ramp | >= 4 uA | 6.23 uA | ss_cold, 1 and 100 us ramps | yes |
-| channel rejection, trimmed through the counter, at typical | >= 30 dB | 53.9 dB | tt | yes |
-| channel rejection at every corner | >= 30 dB | 52.1 dB | ff_hot | yes |
-| model against transistors | <= 3 % | not built | | no |
-| counter bench, reset test and flow | 0 | not built | | no |
-| stretch: attenuation at typical | >= 40 dB | 53.9 dB | tt | yes |
-| stretch: notch spread over temperature | <= 6 % | 19.8 % (3.5 at tt) | ss_cold | no |
+| row | limit | tt, 27 C, 1.8 V | worst over corners | worst at | met |
+|---|---|---|---|---|---|
+| attenuation at 2.0 MHz after trim | >= 30 dB | 53.9 dB | 50.5 dB | tt, -40 C, 1.98 V | yes |
+| attenuation, 12 mismatch samples | >= 30 dB | | 50.0 dB | tt, sample 11 | yes |
+| notch frequency after trim | 1.76 to 2.24 MHz | 2.019 MHz | 1.785 to 2.268 MHz | ss_cold, -40 C, 1.62 V | no |
+| gain at 0.5 MHz against 100 kHz | +-1 dB | -0.04 dB | -0.26 dB | ff_hot, 85 C, 1.62 V | yes |
+| gain at 8 MHz against 100 kHz | +-1 dB | -0.78 dB | -1.25 dB | tt, 85 C, 1.62 V | no |
+| THD, 3 uA peak at 700 kHz, sampled output | <= 1 % | 0.11 % | 0.43 % | ss_cold | yes |
+| input-referred noise at 700 kHz, .noise | <= 15 pA/rtHz | 38.8 pA/rtHz | 38.8 pA/rtHz | tt | no |
+| folded noise with the 32 MHz sampler (estimate from .noise) | none | 43.2 pA/rtHz | 45.0 pA/rtHz | ff_hot | |
+| test-mode frequency against the notch | <= 3 % | 1.7 % | 15.2 % | ss_cold | no |
+| test-mode amplitude at 20 us against final | <= 10 % | 2.0 % | 2.0 % | tt | yes |
+| code against 16 counted periods | <= 1 count | 0.70 | 0.70 | tt | yes |
+| supply current, test mode off | <= 1.1 mA | 0.79 mA | | tt only | yes |
+| TIA phase margin into the sampler | >= 45 deg | 70.7 deg | 59.9 deg | ff_hot | yes |
+| input stage phase margin with the mixer | >= 45 deg | 49.8 deg | 48.7 deg | ff_hot | yes |
+| ladder ripple 20 to 25 us after a 1 uA step | <= 1 mV | 0.005 mV | 0.031 mV | ff_hot | yes |
+| reference current after a supply ramp | >= 4 uA | 10.0 uA | 6.23 uA | ss_cold, 1 and 100 us ramps | yes |
+| channel rejection, trimmed through the counter, at typical | >= 30 dB | 53.9 dB | | tt only | yes |
+| channel rejection at every corner | >= 30 dB | 53.9 dB | 52.1 dB | ff_hot | yes |
+| model against transistors | <= 3 % | not built | | | no |
+| counter bench, reset test and flow | 0 | not built | | | no |
+| stretch: attenuation at typical | >= 40 dB | 53.9 dB | | tt only | yes |
+| stretch: notch spread over temperature | <= 6 % | 3.5 % | 19.8 % | ss_cold | no |
 
 Every row that is not met stands in `signoff/pending` with its reason.
 
