@@ -85,3 +85,7 @@ C {lab_pin.sym} 880 260 0 0 {name=l44 lab=run}
 C {lab_pin.sym} 920 290 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 920 260 0 1 {name=l46 lab=vss}
 T {parks the tail off in normal mode} 940 270 0 0 0.18 0.18 {}
+T {rail switch, as M1} 40 50 0 0 0.18 0.18 {}
+T {same as M3} 940 -250 0 0 0.18 0.18 {}
+T {same as M5, gate on vcm} 940 -130 0 0 0.18 0.18 {}
+T {gate switch, minimum size, no DC current} 940 150 0 0 0.18 0.18 {}

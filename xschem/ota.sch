@@ -162,3 +162,14 @@ C {capa.sym} 1300 220 0 0 {name=C6 m=1 value=3f footprint=1206 device="ceramic c
 C {lab_pin.sym} 1300 190 0 0 {name=l85 lab=gn2}
 C {lab_pin.sym} 1300 250 0 0 {name=l86 lab=vss}
 T {3 fF each: about 30 um of metal 1 and 2} 1400 220 0 0 0.18 0.18 {}
+T {same as R1} 420 -290 0 0 0.18 0.18 {}
+T {same as M1} 440 -150 0 0 0.18 0.18 {}
+T {pair device, same as M3} 440 10 0 0 0.18 0.18 {}
+T {same as M6} 1240 -250 0 0 0.18 0.18 {}
+T {same as M8} 1240 -90 0 0 0.18 0.18 {}
+T {same as M9} 1240 10 0 0 0.18 0.18 {}
+T {copy of the fold diode M9, same size} 1640 10 0 0 0.18 0.18 {}
+T {same as M12} 2040 -250 0 0 0.18 0.18 {}
+T {same as M18} 2040 -170 0 0 0.18 0.18 {}
+T {same as M13} 2040 -90 0 0 0.18 0.18 {}
+T {same as M14} 2040 10 0 0 0.18 0.18 {}

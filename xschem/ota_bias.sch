@@ -96,7 +96,7 @@ C {lab_pin.sym} 420 110 0 1 {name=l47 lab=vbp}
 C {lab_pin.sym} 380 140 0 0 {name=l48 lab=run}
 C {lab_pin.sym} 420 170 0 1 {name=l49 lab=vbp_s}
 C {lab_pin.sym} 420 140 0 1 {name=l50 lab=vss}
-T {NMOS pass: vbp sits near 0.55 V} 440 150 0 0 0.18 0.18 {}
+T {NMOS pass: vbp sits near 0.35 V} 440 150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 230 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 380 260 0 0 {name=l52 lab=run}
@@ -116,3 +116,6 @@ C {lab_pin.sym} 820 230 0 1 {name=l59 lab=run}
 C {lab_pin.sym} 780 260 0 0 {name=l60 lab=test_en}
 C {lab_pin.sym} 820 290 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 820 260 0 1 {name=l62 lab=vss}
+T {30k: three times R1, so M5 at a third of M3's width copies a third of its current} 1320 -290 0 0 0.18 0.18 {}
+T {bias-line pass switch, minimum length} 40 150 0 0 0.18 0.18 {}
+T {inverter pull-down, half the pull-up's width} 840 270 0 0 0.18 0.18 {}

@@ -60,3 +60,5 @@ C {lab_pin.sym} 380 140 0 0 {name=l30 lab=enb}
 C {lab_pin.sym} 420 170 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 420 140 0 1 {name=l32 lab=vss}
 T {parks the NMOS copy off} 440 150 0 0 0.18 0.18 {}
+T {cascodes and copies as in ota_output} 40 -50 0 0 0.18 0.18 {}
+T {gate switch for the NMOS copy, minimum size: it carries no DC current} 440 50 0 0 0.18 0.18 {}

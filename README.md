@@ -56,7 +56,7 @@ Each bench is one ngspice process on one thread. The trimmed benches include two
 | supply | 79 s | 1 |
 | tempco | 59 s | 3 |
 | channel (with the counter in d_cosim) | 900 s (1174 s at ss_cold) | 3 |
-| ladder_stb | 712 s (signoff sim at tt) | 3 |
+| ladder_stb | 712 s (signoff sim at tt, before the TIA's input capacitor) | 3 |
 | tia_stb, input_stb, startup | a few seconds each | 3, 3, 6 |
 
 The whole sign-off took 27.5 minutes on 8 cores (127 CPU minutes).

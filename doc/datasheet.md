@@ -10,7 +10,7 @@ All figures here come from schematic simulations with junction areas and estimat
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iin | in | mixer current, AC-coupled, the input stage holds its own DC level |
-| out | out | TIA output, vcm +-0.3 V for a 3 uA peak input (gain 100 kOhm in the passband) |
+| out | out | TIA output, vcm +-0.3 V for a 3 uA peak input (99.8 dB re 1 V/A at 100 kHz in a development AC run of the channel at tt, schematic) |
 | hold | out | the ADC sampler's 0.5 pF held node |
 | clk32 | in | 32 MHz clock of the sampler (tracks while high) and of the counter |
 | trim3..trim0 | in | static trim code, changed only while test_en is low |
@@ -30,7 +30,7 @@ All figures here come from schematic simulations with junction areas and estimat
 | input stage | `input_stage` | regulated common gate, two matched copies into i1 and A1 |
 | TIA | `tia` | two-stage Miller, R_F = 200 kOhm res_high_po |
 | ADC sampler | `adc_sampler` | bootstrapped NMOS switch into 0.5 pF MIM |
-| squarer | `squarer` | comparator with about 10 mV of hysteresis against vcm |
+| squarer | `squarer` | comparator against vcm, with 8.7 to 10.6 mV of hysteresis over the corners (slow-ramp development runs, schematic) |
 | ladder | `netlist/section.spice`, `resonator.spice`, `notch.spice`, `channel.spice` | the signal-flow graph, its capacitors and the A-node dampers |
 
 ## Test mode and trim
