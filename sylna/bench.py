@@ -52,6 +52,12 @@ F_CLK = 1.0 / CLK_PERIOD
 FIRST_READ_FREQUENCY = 1.45e6
 READ_MARGIN = 1.05
 
+# mixer: Norton source, AC-coupled with its corner near 0.8 kHz
+MIXER_RESISTANCE = 20e3
+MIXER_CAPACITANCE = 2e-12
+COUPLING = 10e-9
+MIXER_AC = 1.0
+
 # measurements
 MAX_STEP = 10e-9
 THD_MAX_STEP = 5e-9
@@ -62,6 +68,7 @@ THD_WINDOW = 10e-6
 SUPPLY_RUN = 5e-6
 SUPPLY_WINDOW = 2e-6
 TESTMODE_RUN = 60e-6
+RESONATOR_RUN = 40e-6
 AMPLITUDE_AT = 20e-6
 FREQUENCY_WINDOW = 20e-6
 FINAL_PERIODS = 10
@@ -78,6 +85,12 @@ SPUR = 2.0e6
 PASSBAND_HIGH = 8e6
 TEMPCO_TEMPS = (-40.0, 27.0, 85.0)
 
+# ladder stability: a step straight into iin with the sampler held
+LADDER_STEP = 1e-6
+LADDER_STEP_AT = 0.5e-6
+LADDER_MAX_STEP = 0.2e-9
+LADDER_WINDOWS = {"ladder": (20.5e-6, 25.5e-6), "ladder_short": (4.5e-6, 6.5e-6)}
+
 # channel bench
 COUNTER_IMAGE = ROOT / "build" / "rtl" / "counter.vvp"
 COUNTER_BITS = 10
@@ -93,7 +106,7 @@ REJECTION_MAX_STEP = 5e-9
 REJECTION_RELTOL = 1e-4
 SAMPLE_MATCH = 1e-6
 
-BENCHES = ("notch", "thd", "noise", "testmode", "supply", "tempco", "channel")
+BENCHES = ("notch", "thd", "noise", "testmode", "supply", "tempco", "channel", "ladder", "ladder_short", "resonator")
 
 
 class BenchError(MeasurementError):
@@ -109,6 +122,7 @@ class Conditions:
     clock: bool = False
     tone: float = 0.0
     spur: float = 0.0
+    step: float = 0.0
 
 
 # waveform helpers
@@ -289,15 +303,21 @@ class TrimmedChannel:
             "vsupply vdd 0 dc {vdd}",
             "",
             "* mixer, Norton source with AC coupling, and a 0 V ammeter into iin",
-            "rmixer mixer 0 20k",
-            "cmixer mixer 0 2p",
-            "iac 0 mixer dc 0 ac 1",
+            f"rmixer mixer 0 {MIXER_RESISTANCE:g}",
+            f"cmixer mixer 0 {MIXER_CAPACITANCE:g}",
+            f"iac 0 mixer dc 0 ac {MIXER_AC:g}",
             f"isignal 0 mixer dc 0 sin(0 0 {TONE:g} 0 0 0)",
         ]
         if self.bench == "channel":
             lines.append(f"ispur 0 mixer dc 0 sin(0 0 {SPUR:g} 0 0 0)")
+        if self.bench in LADDER_WINDOWS:
+            lines += [
+                "",
+                "* The step goes straight into iin, so it does not decay through the coupling.",
+                f"istep 0 iin dc 0 pwl({self._step_pwl(0.0)})",
+            ]
         lines += [
-            "ccouple mixer couple 100p",
+            f"ccouple mixer couple {COUPLING:g}",
             "vin couple iin dc 0",
             "",
             "* clock, test_en and trim",
@@ -357,6 +377,10 @@ class TrimmedChannel:
         return f"{start:g} {high:g} {delay:.12g} {EDGE:g} {EDGE:g} 1 2"
 
     @staticmethod
+    def _step_pwl(step):
+        return f"0 0 {LADDER_STEP_AT:g} 0 {LADDER_STEP_AT + EDGE:g} {step:g}"
+
+    @staticmethod
     def _trim_commands(trim, vdd):
         return [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0.0:g}" for bit in range(4)]
 
@@ -373,6 +397,8 @@ class TrimmedChannel:
         ]
         if self.bench == "channel":
             commands.append(f"alter @ispur[sin] = [ 0 {conditions.spur:g} {SPUR:g} 0 0 0 ]")
+        if self.bench in LADDER_WINDOWS:
+            commands.append(f"alter @istep[pwl] = [ {self._step_pwl(conditions.step)} ]")
         commands += self._trim_commands(conditions.trim, vdd)
         for command in commands:
             self.session.command(command)
@@ -404,20 +430,23 @@ class TrimmedChannel:
         return self.session.vector("time"), {name: self.session.vector(name) for name in saved}
 
     def ac(self, points, start, stop):
-        """Transimpedance from the current into iin to out."""
-        self._prepare(["out", "vin#branch"])
+        """Transimpedance from the mixer's Norton current to out.
+
+        The receiver sees the mixer's current, so the coupling and the source's
+        own loss stay in the gain. Dividing by the current into iin would hide
+        them.
+        """
+        self._prepare(["out"])
         self._analyse(f"ac lin {points} {start:g} {stop:g}")
         freq = self.session.vector("frequency").real
-        current = self.session.vector("vin#branch")
-        if np.any(np.abs(current) == 0):
-            raise BenchError("no current reaches iin in the AC analysis")
-        return freq, self.session.vector("out") / current
+        return freq, self.session.vector("out") / MIXER_AC
 
     def source_gain(self, frequency):
-        """out and the current into iin for 1 A of mixer current at one frequency."""
+        """out and the current into iin, each per ampere of mixer current, at one frequency."""
         self._prepare(["out", "vin#branch"])
         self._analyse(f"ac lin 1 {frequency:g} {frequency:g}")
-        return complex(self.session.vector("out")[0]), complex(self.session.vector("vin#branch")[0])
+        out = complex(self.session.vector("out")[0]) / MIXER_AC
+        return out, complex(self.session.vector("vin#branch")[0]) / MIXER_AC
 
     def notch_frequency(self):
         freq, gain = self.ac(NOTCH_POINTS, NOTCH_LOW, NOTCH_HIGH)
@@ -627,15 +656,10 @@ class TrimmedChannel:
         average = np.trapezoid(current[late], time_values[late]) / span
         return {"idd_ma": average * 1e3}
 
-    def measure_testmode(self):
-        self.apply(self.at_corner())
-        f_notch = self.notch_frequency()
-
-        # clk32 stays still here as in the trim reads. The sampler doesn't load
-        # the resonator in test mode, and the counter is reproduced from the
-        # clk_osc edges (the channel bench runs the real counter in d_cosim).
+    def oscillate(self, run):
+        """Test-mode transient at the corner: clk_osc edges, the counter's code and the late frequency."""
         self.apply(self.at_corner(test=True))
-        stop = TEST_RISE + TESTMODE_RUN
+        stop = TEST_RISE + run
         time_values, waves = self.transient(stop, MAX_STEP, ["clk_osc", "c2probe"])
         edges = rising_edges(time_values, waves["clk_osc"], self.corner.vdd)
 
@@ -650,6 +674,16 @@ class TrimmedChannel:
         if late.size < FINAL_PERIODS + 1:
             raise BenchError(f"only {late.size} clk_osc edges in the last {FREQUENCY_WINDOW * 1e6:g} us")
         period = (late[-1] - late[0]) / (late.size - 1)
+        return time_values, waves, edges, code, period
+
+    def measure_testmode(self):
+        self.apply(self.at_corner())
+        f_notch = self.notch_frequency()
+
+        # clk32 stays still here as in the trim reads. The sampler doesn't load
+        # the resonator in test mode, and the counter is reproduced from the
+        # clk_osc edges (the channel bench runs the real counter in d_cosim).
+        time_values, waves, edges, code, period = self.oscillate(TESTMODE_RUN)
         f_osc = 1.0 / period
 
         centres, amplitudes = envelope(time_values, waves["c2probe"], TEST_RISE, period)
@@ -660,11 +694,17 @@ class TrimmedChannel:
         return {
             "f_error_pct": 100.0 * abs(f_osc - f_notch) / f_notch,
             "amp_error_20us_pct": 100.0 * abs(early - final) / final,
-            "code_error": code_error(code, edges, CLK_PERIOD, start),
+            "code_error": code_error(code, edges, CLK_PERIOD, window_start(TEST_RISE)),
             "code": code,
             "f_osc_mhz": f_osc / 1e6,
+            "f_notch_mhz": f_notch / 1e6,
             "amp_final_mv": final * 1e3,
         }
+
+    def measure_resonator(self):
+        """Test-mode frequency alone, after the one-point trim through the same oscillation."""
+        _, _, _, code, period = self.oscillate(RESONATOR_RUN)
+        return {"f_osc_mhz": 1e-6 / period, "code": code}
 
     def measure_tempco(self):
         notches = {}
@@ -691,16 +731,15 @@ class TrimmedChannel:
                     f"{name} is {copy:.9g} without the counter and {value:.9g} with it, so the copies differ"
                 )
 
-        # source levels for 1.5 uA peak of each tone into iin
+        # equal tones of 1.5 uA peak from the mixer
         self.apply(self.at_corner())
-        levels = {}
+        levels = {frequency: TWO_TONE_PEAK for frequency in (TONE, SPUR)}
         gains = {}
         for frequency in (TONE, SPUR):
             out, current = self.source_gain(frequency)
             if abs(current) == 0:
                 raise BenchError(f"no mixer current reaches iin at {frequency / 1e6:g} MHz")
-            levels[frequency] = TWO_TONE_PEAK / abs(current)
-            gains[frequency] = out / current
+            gains[frequency] = out
 
         # The default reltol of 1e-3 leaves a spur floor near 50 dB down that
         # moves with the solver, so this run takes a tighter one.
@@ -720,6 +759,26 @@ class TrimmedChannel:
             "ac_rejection_db": db(gains[TONE]) - db(gains[SPUR]),
             "code_check_counts": self.code_check,
         }
+
+    def measure_ladder(self):
+        """Peak-to-peak out in a late window after a 1 uA step, with the sampler held."""
+        start, stop = LADDER_WINDOWS[self.bench]
+        self.apply(self.at_corner(step=LADDER_STEP))
+        time_values, waves = self.transient(stop, LADDER_MAX_STEP, ["out"])
+        late = time_values >= start
+        if np.count_nonzero(late) < 100:
+            raise BenchError("too few points in the ladder's late window")
+        out = waves["out"]
+        settled = out[late]
+        before = out[time_values < LADDER_STEP_AT]
+        if before.size == 0:
+            raise BenchError("no point before the ladder step")
+        return {
+            "late_ripple_mv": (settled.max() - settled.min()) * 1e3,
+            "step_mv": (float(np.mean(settled)) - float(before[-1])) * 1e3,
+        }
+
+    measure_ladder_short = measure_ladder
 
     def measure(self):
         figures = getattr(self, f"measure_{self.bench}")()

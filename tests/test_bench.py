@@ -113,6 +113,29 @@ def test_trim_and_notch(tmp_path, f6, temp, vdd, tempco, supply_coeff):
     assert figures["cpu_s"] > 0
 
 
+def source_share(frequency, rin):
+    """Share of the mixer's Norton current that reaches a resistive input through the coupling."""
+    omega = 2 * math.pi * frequency
+    mixer = 1 / complex(1 / 20e3, omega * 2e-12)
+    return mixer / (mixer + 1 / complex(0, omega * 10e-9) + rin)
+
+
+def test_gain_from_the_mixer_current(tmp_path):
+    # A 20 kohm input takes half the mixer current at 100 kHz and about a third
+    # at 8 MHz, where the mixer's 2 pF shunts it. A gain divided by the current
+    # into iin would miss that 3.0 dB.
+    rin = 20e3
+    result, figures = run_bench(tmp_path, "notch", part(tmp_path, rin=rin))
+    passed(result)
+
+    f0 = notch_frequency(2e6, figures["trim"])
+    loss = {frequency: 20 * math.log10(abs(source_share(frequency, rin))) for frequency in (0.1e6, 0.5e6, 8e6)}
+    reference = notch_db(f0, 0.1e6) + loss[0.1e6]
+    assert loss[8e6] - loss[0.1e6] == pytest.approx(-3.0, abs=0.2)
+    assert figures["dev_8m_db"] == pytest.approx(notch_db(f0, 8e6) + loss[8e6] - reference, abs=0.02)
+    assert figures["dev_0m5_db"] == pytest.approx(notch_db(f0, 0.5e6) + loss[0.5e6] - reference, abs=0.02)
+
+
 def test_dead_oscillator_fails(tmp_path):
     result, figures = run_bench(tmp_path, "notch", part(tmp_path, dead=1))
     assert result.returncode != 0
@@ -142,7 +165,7 @@ def test_noise(tmp_path):
     # mixer resistor and the stand-in's 100 kohm, the latter behind the coupling
     omega = 2 * math.pi * 0.7e6
     mixer = 1 / complex(1 / 20e3, omega * 2e-12)
-    coupling = mixer / (mixer + 1 / complex(0, omega * 100e-12))
+    coupling = mixer / (mixer + 1 / complex(0, omega * 10e-9))
     kt4 = 4 * BOLTZMANN * 300.15
     expected = math.sqrt(kt4 / 20e3 + kt4 / 100e3 / abs(coupling) ** 2) * 1e12
     assert figures["in_pa_rthz"] == pytest.approx(expected, rel=0.01)
@@ -179,6 +202,16 @@ def test_tempco(tmp_path):
     assert figures["spread_pct"] == pytest.approx(6.7, rel=1e-3)
 
 
+@pytest.mark.parametrize("ripple", [0.0, 2e-3])
+def test_ladder_step(tmp_path, ripple):
+    result, figures = run_bench(tmp_path, "ladder_short", part(tmp_path, ripple=ripple))
+    passed(result)
+
+    # 1 uA into the 100 kohm stand-in pulls out down by 100 mV
+    assert figures["step_mv"] == pytest.approx(-100, abs=0.5)
+    assert figures["late_ripple_mv"] == pytest.approx(2e3 * ripple, abs=0.01)
+
+
 # whole channel with the counter in d_cosim
 def test_channel(tmp_path):
     # trims to 1.975 MHz, so 2.0 MHz sits on the notch's flank
@@ -192,7 +225,7 @@ def test_channel(tmp_path):
     assert figures["trim_code"] == pytest.approx(16 * 32e6 / notch_frequency(f6, trim), abs=1)
     assert figures["code_check_counts"] <= 1
 
-    # equal tones into iin, then the stand-in's notch alone
+    # equal tones from the mixer, then the stand-in's notch alone
     f0 = notch_frequency(f6, trim)
     expected = notch_db(f0, 0.7e6) - notch_db(f0, 2e6)
     assert figures["rejection_db"] == pytest.approx(expected, abs=0.3)
@@ -258,3 +291,13 @@ def test_envelope_of_a_rising_sine():
     values = 0.9 + 0.05 * (1 - np.exp(-time / 5e-6)) * np.sin(2 * np.pi * 2e6 * time)
     centres, amplitudes = envelope(time, values, 0.0, 0.5e-6)
     assert amplitudes[-1] == pytest.approx(0.05 * (1 - np.exp(-centres[-1] / 5e-6)), rel=2e-3)
+
+
+def test_resonator(tmp_path):
+    # 2 % fast oscillator on a 1.8 MHz part, trimmed at 27 C, read at -40 C
+    f6 = 1.8e6
+    result, figures = run_bench(tmp_path, "resonator", part(tmp_path, f6=f6, offset_pct=2.0, tempco=1e-3), temp=-40)
+    passed(result)
+    trim = figures["trim"]
+    expected = notch_frequency(f6, trim, temp=-40, tempco=1e-3) * 1.02
+    assert figures["f_osc_mhz"] == pytest.approx(expected / 1e6, rel=1e-3)

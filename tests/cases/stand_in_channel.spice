@@ -4,11 +4,12 @@
 
 .subckt channel vdd vss iin out hold clk32 test_en trim0 trim1 trim2 trim3 clk_osc c2probe
 + params: f6=2.0e6 offset_pct=0 dead=0 tempco=0 supply_coeff=0 hd2=0 idd=0.6m
-+ amplitude=50m rise_us=2
++ amplitude=50m rise_us=2 rin=1m ripple=0
 
-* input held at 0.9 V, its current into a 100 kohm transimpedance
+* input held at 0.9 V behind rin, its current into a 100 kohm transimpedance
 vsense iin input dc 0
-vinput input vss dc 0.9
+rinput input held {rin}
+vinput held vss dc 0.9
 fsense vss u vsense 1
 ru u vss 100k
 
@@ -25,7 +26,8 @@ cx2 x2 vss 1p
 bx1 vss x1 i = 6.283185307e-6*v(freq,vss)*(v(u,vss) - 2.5*v(x1,vss) - v(x2,vss))
 bx2 vss x2 i = 6.283185307e-6*v(freq,vss)*v(x1,vss)
 bnotch y vss v = v(u,vss) - 2.5*v(x1,vss)
-bout out vss v = 0.9 - v(y,vss)*(1 + {hd2}*v(y,vss))
+* ripple is a sustained 50 MHz ring on out
+bout out vss v = 0.9 - v(y,vss)*(1 + {hd2}*v(y,vss)) + {ripple}*sin(3.14159265e8*time)
 
 * sampler and pin loads
 ssample out hold clk32 vss sampler
