@@ -1,0 +1,140 @@
+SYLNA trim sweep: notch against test-mode oscillator, OTA saturation margins and vcm per code
+.include ../netlist/section.spice
+.include ../netlist/resonator.spice
+.include ../netlist/notch.spice
+.include ../netlist/channel.spice
+
+vdd vdd 0 {vdd}
+
+* mixer, AC-coupled
+rmix mix 0 20k
+cmix mix 0 2p
+iac 0 mix dc 0 ac 1
+ccouple mix iin 100p
+
+* sampler held, test_en low for op and AC and rising at 1 us in the transient
+vclk clkdrv 0 0
+rclk clkdrv clk32 50
+vtest testdrv 0 pulse(0 {vdd} 1u 1n 1n 1 2)
+rtest testdrv test_en 50
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
+
+xdut vdd 0 iin out hold clk32 test_en trim0 trim1 trim2 trim3 clk_osc c2probe channel
+
+.control
+set normalotas = ( xsection1.xint1 xsection1.xres1 xsection1.xdif1 xresonator.xint2 xresonator.xres2 xresonator.xdif2 xsection3.xint3 xsection3.xres3 xsection3.xdif3 )
+set normalouts = ( xsection1.xint1_i1 xsection1.xint1_a1 xsection1.xint1_i2 xsection1.xint1_a2 xsection1.xres1_a1 xsection1.xdif1_c1 xsection1.xdif1_i1 xsection1.xdif1_i2 xsection1.xdif1_a2 xresonator.xint2_i1 xresonator.xint2_a1 xresonator.xint2_i3 xresonator.xint2_a3 xresonator.xres2_a2 xresonator.xdif2_c2 xresonator.xdif2_a2 xresonator.xdif2_i1 xresonator.xdif2_a1 xresonator.xdif2_i3 xresonator.xdif2_a3 xsection3.xint3_i3 xsection3.xint3_a3 xsection3.xint3_i2 xsection3.xint3_a2 xsection3.xint3_out xsection3.xres3_a3 xsection3.xdif3_c3 xsection3.xdif3_i3 xsection3.xdif3_i2 xsection3.xdif3_a2 xsection3.xdif3_out )
+set testotas = ( xresonator.xint2 xresonator.xres2 xresonator.xdif2 )
+set testouts = ( xresonator.xint2_c2 xresonator.xres2_a2 xresonator.xdif2_i2 )
+set pcore = ( xm1 xm2 xm6 xm7 xm12 xm15 xm18 xm19 )
+set ncore = ( xm3 xm4 xm5 xm8 xm9 xm10 xm11 xm13 xm14 xm16 xm17 )
+set pout = ( xm1 xm2 )
+set nout = ( xm3 xm4 )
+set pfet = msky130_fd_pr__pfet_01v8
+set nfet = msky130_fd_pr__nfet_01v8
+
+op
+let supply = v(vdd)
+set supply = "$&supply"
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  * static trim code
+  let b0 = $code - 2*floor($code/2)
+  let b1 = floor($code/2) - 2*floor($code/4)
+  let b2 = floor($code/4) - 2*floor($code/8)
+  let b3 = floor($code/8)
+  let v0 = b0*$supply
+  let v1 = b1*$supply
+  let v2 = b2*$supply
+  let v3 = b3*$supply
+  alter vt0 dc = $&v0
+  alter vt1 dc = $&v1
+  alter vt2 dc = $&v2
+  alter vt3 dc = $&v3
+
+  * worst device of each kind, in normal mode over every active OTA and in test mode over the resonator
+  foreach mode normal test
+    strcmp same $mode normal
+    if $same = 0
+      alter @vtest[pulse] = [ 0 $supply 1u 1n 1n 1 2 ]
+      set otas = ( $normalotas )
+      set outs = ( $normalouts )
+    else
+      alter @vtest[pulse] = [ $supply $supply 0 1n 1n 1 2 ]
+      set otas = ( $testotas )
+      set outs = ( $testouts )
+    end
+    op
+    let vcm_v = v(xdut.vcm)
+    set vcm = "$&vcm_v"
+    let worst = 1e4
+    set worstname = none
+    set line = ""
+    foreach part core out
+      strcmp same $part core
+      if $same = 0
+        set members = ( $otas )
+        set devices = ( $pcore $ncore )
+        set plist = ( $pcore )
+        set prefix = ""
+      else
+        set members = ( $outs )
+        set devices = ( $pout $nout )
+        set plist = ( $pout )
+        set prefix = "out."
+      end
+      foreach dev $devices
+        set model = $nfet
+        foreach p $plist
+          strcmp same $dev $p
+          if $same = 0
+            set model = $pfet
+          end
+        end
+        let kind = 1e4
+        set kindname = none
+        foreach member $members
+          let m = 1000*(abs(@m.xdut.xnotch.{$member}.{$dev}.{$model}[vds]) - abs(@m.xdut.xnotch.{$member}.{$dev}.{$model}[vdsat]))
+          if m < kind
+            let kind = m
+            set kindname = $member
+          end
+        end
+        let kind = floor(kind + 0.5)
+        set kindvalue = "$&kind"
+        set line = "$line {$prefix}{$dev}=$kindvalue"
+        if kind < worst
+          let worst = kind
+          set worstname = "{$kindname}.{$dev}"
+        end
+      end
+    end
+    set worstvalue = "$&worst"
+    echo "code $code $mode vcm $vcm worst $worstvalue mV at $worstname :$line"
+  end
+  alter @vtest[pulse] = [ 0 $supply 1u 1n 1n 1 2 ]
+
+  * notch of the whole channel
+  ac lin 3001 1meg 4meg
+  meas ac f_notch min_at vm(out)
+  set notch = "$&f_notch"
+
+  * test-mode oscillator, 20 periods after 20 us
+  tran 10n 40u 0 10n
+  let half = $supply/2
+  meas tran edge_a when v(clk_osc)=half rise=1 td=20u
+  meas tran edge_b when v(clk_osc)=half rise=21 td=20u
+  meas tran c2_pp pp v(c2probe) from=30u to=40u
+  let f_osc = 20/(edge_b - edge_a)
+  set osc = "$&f_osc"
+  let amplitude = 500*c2_pp
+  set amp = "$&amplitude"
+  let ratio = $notch/$osc
+  set ratiovalue = "$&ratio"
+  echo "code $code notch $notch osc $osc ratio $ratiovalue c2 $amp mV"
+  destroy all
+end
+.endc
+.end
