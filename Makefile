@@ -39,10 +39,11 @@ signoff: all
 
 # design-review benches, run by hand at the corners they name
 review: all
-	signoff sim $(CONFIG) ota_dc --corner ss_cold --schematic --at code=15
-	signoff sim $(CONFIG) ota_dc --corner ff_hot --schematic --at code=0
+	signoff sim $(CONFIG) ota_dc --corner ss_cold --schematic --out $(BUILD)/sim/ota_dc
+	signoff sim $(CONFIG) ota_dc --corner ff_hot --schematic --out $(BUILD)/sim/ota_dc_ff
 	signoff sim $(CONFIG) ota_noise --corner tt --schematic
 	signoff sim $(CONFIG) sampler --corner ss_cold
+	signoff sim $(CONFIG) trim_sweep --corner ss_cold --schematic --out $(BUILD)/sim/trim_sweep
 
 clean:
 	rm -rf $(BUILD)

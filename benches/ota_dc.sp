@@ -1,12 +1,15 @@
-SYLNA OTA cell DC margins: vds - vdsat of every device, with the real bias, trim and vcm
-.param code=6
+SYLNA OTA cell DC margins: vds - vdsat of every device at both ends of the trim range, with the real bias, trim and vcm
+.param low=0 high=15
+.csparam low={low}
+.csparam high={high}
+
 vdd vdd 0 {vdd}
 
-* static trim code
-vt0 trim0 0 {vdd*(code-2*floor(code/2))}
-vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 trim3 0 {vdd*floor(code/8)}
+* static trim code, set per end below
+vt0 trim0 0 0
+vt1 trim1 0 0
+vt2 trim2 0 0
+vt3 trim3 0 0
 
 xbias vdd 0 vcm itrim isq iptat bias
 xtrim vdd 0 trim0 trim1 trim2 trim3 0 itrim itail t_in t_tia trim
@@ -25,37 +28,54 @@ xload_tia t_tia t_tia 0 0 sky130_fd_pr__nfet_01v8 W=8 L=2 nf=2 ad=1.16 as=1.74 p
 
 .control
 op
-print v(vcm) v(itail) v(vbp) v(vbpc) v(vbnc)
-let xota_xm1_mv = 1000*(abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
-let xota_xm2_mv = 1000*(abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm2.msky130_fd_pr__pfet_01v8[vdsat]))
-let xota_xm6_mv = 1000*(abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm6.msky130_fd_pr__pfet_01v8[vdsat]))
-let xota_xm7_mv = 1000*(abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm7.msky130_fd_pr__pfet_01v8[vdsat]))
-let xota_xm12_mv = 1000*(abs(@m.xota.xm12.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm12.msky130_fd_pr__pfet_01v8[vdsat]))
-let xota_xm15_mv = 1000*(abs(@m.xota.xm15.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm15.msky130_fd_pr__pfet_01v8[vdsat]))
-let xota_xm18_mv = 1000*(abs(@m.xota.xm18.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm18.msky130_fd_pr__pfet_01v8[vdsat]))
-let xota_xm19_mv = 1000*(abs(@m.xota.xm19.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xota.xm19.msky130_fd_pr__pfet_01v8[vdsat]))
-let xplus_xm1_mv = 1000*(abs(@m.xplus.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xplus.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
-let xplus_xm2_mv = 1000*(abs(@m.xplus.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xplus.xm2.msky130_fd_pr__pfet_01v8[vdsat]))
-let xminus_xm1_mv = 1000*(abs(@m.xminus.xm1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xminus.xm1.msky130_fd_pr__pfet_01v8[vdsat]))
-let xminus_xm2_mv = 1000*(abs(@m.xminus.xm2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xminus.xm2.msky130_fd_pr__pfet_01v8[vdsat]))
-let xota_xm3_mv = 1000*(abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
-let xota_xm4_mv = 1000*(abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
-let xota_xm5_mv = 1000*(abs(@m.xota.xm5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat]))
-let xota_xm8_mv = 1000*(abs(@m.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
-let xota_xm9_mv = 1000*(abs(@m.xota.xm9.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm9.msky130_fd_pr__nfet_01v8[vdsat]))
-let xota_xm10_mv = 1000*(abs(@m.xota.xm10.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm10.msky130_fd_pr__nfet_01v8[vdsat]))
-let xota_xm11_mv = 1000*(abs(@m.xota.xm11.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm11.msky130_fd_pr__nfet_01v8[vdsat]))
-let xota_xm13_mv = 1000*(abs(@m.xota.xm13.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm13.msky130_fd_pr__nfet_01v8[vdsat]))
-let xota_xm14_mv = 1000*(abs(@m.xota.xm14.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm14.msky130_fd_pr__nfet_01v8[vdsat]))
-let xota_xm16_mv = 1000*(abs(@m.xota.xm16.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm16.msky130_fd_pr__nfet_01v8[vdsat]))
-let xota_xm17_mv = 1000*(abs(@m.xota.xm17.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm17.msky130_fd_pr__nfet_01v8[vdsat]))
-let xplus_xm3_mv = 1000*(abs(@m.xplus.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xplus.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
-let xplus_xm4_mv = 1000*(abs(@m.xplus.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xplus.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
-let xminus_xm3_mv = 1000*(abs(@m.xminus.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xminus.xm3.msky130_fd_pr__nfet_01v8[vdsat]))
-let xminus_xm4_mv = 1000*(abs(@m.xminus.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xminus.xm4.msky130_fd_pr__nfet_01v8[vdsat]))
-print xota_xm1_mv xota_xm2_mv xota_xm6_mv xota_xm7_mv xota_xm12_mv xota_xm15_mv xota_xm18_mv xota_xm19_mv xplus_xm1_mv xplus_xm2_mv xminus_xm1_mv xminus_xm2_mv xota_xm3_mv xota_xm4_mv xota_xm5_mv xota_xm8_mv xota_xm9_mv xota_xm10_mv xota_xm11_mv xota_xm13_mv xota_xm14_mv xota_xm16_mv xota_xm17_mv xplus_xm3_mv xplus_xm4_mv xminus_xm3_mv xminus_xm4_mv
-compose margins values $&xota_xm1_mv $&xota_xm2_mv $&xota_xm6_mv $&xota_xm7_mv $&xota_xm12_mv $&xota_xm15_mv $&xota_xm18_mv $&xota_xm19_mv $&xplus_xm1_mv $&xplus_xm2_mv $&xminus_xm1_mv $&xminus_xm2_mv $&xota_xm3_mv $&xota_xm4_mv $&xota_xm5_mv $&xota_xm8_mv $&xota_xm9_mv $&xota_xm10_mv $&xota_xm11_mv $&xota_xm13_mv $&xota_xm14_mv $&xota_xm16_mv $&xota_xm17_mv $&xplus_xm3_mv $&xplus_xm4_mv $&xminus_xm3_mv $&xminus_xm4_mv
-let min_margin_mv = vecmin(margins)
-print min_margin_mv
+let supply = v(vdd)
+set supply = "$&supply"
+set low = "$&low"
+set high = "$&high"
+foreach code $low $high
+  let v0 = $supply*($code - 2*floor($code/2))
+  let v1 = $supply*(floor($code/2) - 2*floor($code/4))
+  let v2 = $supply*(floor($code/4) - 2*floor($code/8))
+  let v3 = $supply*floor($code/8)
+  alter vt0 dc = $&v0
+  alter vt1 dc = $&v1
+  alter vt2 dc = $&v2
+  alter vt3 dc = $&v3
+  op
+
+  let vcm_v = v(vcm)
+  let tail_ua = 1e6*@m.xota.xm5.msky130_fd_pr__nfet_01v8[id]
+  echo "vcm_code{$code}_v = $&vcm_v"
+  echo "itail_code{$code}_ua = $&tail_ua"
+
+  * margin of every device
+  let worst = 1e4
+  foreach instance xota xplus xminus
+    strcmp same $instance xota
+    if $same = 0
+      set pdevices = ( xm1 xm2 xm6 xm7 xm12 xm15 xm18 xm19 )
+      set ndevices = ( xm3 xm4 xm5 xm8 xm9 xm10 xm11 xm13 xm14 xm16 xm17 )
+    else
+      set pdevices = ( xm1 xm2 )
+      set ndevices = ( xm3 xm4 )
+    end
+    foreach model pfet nfet
+      strcmp same $model pfet
+      if $same = 0
+        set devices = ( $pdevices )
+      else
+        set devices = ( $ndevices )
+      end
+      foreach device $devices
+        let m = 1000*(abs(@m.{$instance}.{$device}.msky130_fd_pr__{$model}_01v8[vds]) - abs(@m.{$instance}.{$device}.msky130_fd_pr__{$model}_01v8[vdsat]))
+        if m < worst
+          let worst = m
+        end
+        echo "{$instance}_{$device}_code{$code}_mv = $&m"
+      end
+    end
+  end
+  echo "min_margin_code{$code}_mv = $&worst"
+end
 .endc
 .end

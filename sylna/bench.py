@@ -15,7 +15,7 @@ from .code import PERIODS, code_error, expected_code
 from .ngspice import Session
 from .noise import folded_noise_estimate, input_noise_pa_rthz
 from .spectrum import rejection_db, thd_pct
-from .trim import FIRST_TRIM, TIMEOUT_CODE, TrimSearch, check_trim, target_code
+from .trim import FIRST_TRIM, TIMEOUT_CODE, TRIM_OFFSET, TrimSearch, check_trim, target_code
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -35,7 +35,7 @@ CHANNEL_PINS = (
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 OSCILLATOR_OFFSET_PCT = -1.7
-TRIM_EXPONENT = 0.5
+TRIM_EXPONENT = 0.4
 
 # clocks and test mode
 CLK_PERIOD = 31.25e-9
@@ -449,7 +449,7 @@ class TrimmedChannel:
         if last_code == TIMEOUT_CODE:
             return FIRST_READ_FREQUENCY
         frequency = PERIODS * F_CLK / last_code
-        return frequency * ((8 + trim) / (8 + last_trim)) ** TRIM_EXPONENT
+        return frequency * ((TRIM_OFFSET + trim) / (TRIM_OFFSET + last_trim)) ** TRIM_EXPONENT
 
     # trim through the co-simulated counter
     def read_counter(self, trim):

@@ -9,6 +9,9 @@ from . import DeadOscillatorError, MeasurementError, TrimCodeError, finite_numbe
 FIRST_TRIM = 6
 TRIM_MIN = 0
 TRIM_MAX = 15
+
+# tail = Iu * (TRIM_OFFSET + trim), the fixed part of the trim mirror in LSB units
+TRIM_OFFSET = 2.5
 NOMINAL_CODE = 256
 TIMEOUT_CODE = 1023
 
@@ -61,7 +64,7 @@ def _check_target(target):
 def _check_exponent(exponent):
     exponent = finite_number("exponent", exponent, positive=True)
     if exponent > 3:
-        raise MeasurementError(f"exponent {exponent} is implausible for f ~ (8 + trim)^n")
+        raise MeasurementError(f"exponent {exponent} is implausible for f ~ ({TRIM_OFFSET:g} + trim)^n")
     return exponent
 
 
@@ -70,7 +73,7 @@ def predicted_code(code_at_6, trim, exponent):
     code_at_6 = check_code(code_at_6)
     trim = check_trim(trim)
     exponent = _check_exponent(exponent)
-    return code_at_6 * ((8 + FIRST_TRIM) / (8 + trim)) ** exponent
+    return code_at_6 * ((TRIM_OFFSET + FIRST_TRIM) / (TRIM_OFFSET + trim)) ** exponent
 
 
 def predict_trim(code_at_6, target, exponent):
@@ -79,7 +82,7 @@ def predict_trim(code_at_6, target, exponent):
     target = _check_target(target)
     exponent = _check_exponent(exponent)
 
-    exact = (8 + FIRST_TRIM) * (code_at_6 / target) ** (1.0 / exponent) - 8
+    exact = (TRIM_OFFSET + FIRST_TRIM) * (code_at_6 / target) ** (1.0 / exponent) - TRIM_OFFSET
     lower = int(np.clip(np.floor(exact), TRIM_MIN, TRIM_MAX))
     upper = int(np.clip(lower + 1, TRIM_MIN, TRIM_MAX))
     predictions = {

@@ -13,7 +13,7 @@ from sylna.trim import (
 
 
 class SyntheticPart:
-    """f = f6 * ((8 + trim) / 14)^n, read through an ideal 16-period counter."""
+    """f = f6 * ((2.5 + trim) / 8.5)^n, read through an ideal 16-period counter."""
 
     def __init__(self, f6, exponent, dead_below=None):
         self.f6 = f6
@@ -26,25 +26,27 @@ class SyntheticPart:
         self.reads.append(trim)
         if self.dead_below is not None and trim < self.dead_below:
             return 1023
-        frequency = self.f6 * ((8 + trim) / 14) ** self.exponent
+        frequency = self.f6 * ((2.5 + trim) / 8.5) ** self.exponent
         return round(16 * 32e6 / frequency)
 
 
 def best_trim(part, target):
     codes = {}
     for trim in range(16):
-        frequency = part.f6 * ((8 + trim) / 14) ** part.exponent
-        codes[trim] = round(16 * 32e6 / frequency)
+        frequency = part.f6 * ((2.5 + trim) / 8.5) ** part.exponent
+        code = round(16 * 32e6 / frequency)
+        if code < 1023:
+            codes[trim] = code
     return choose(codes, target)
 
 
 @pytest.mark.parametrize(
     "f6, exponent, trim, code",
     [
-        (2.4e6, 0.5, 2, 252),  # fast part, trimmed down
-        (1.7e6, 0.5, 11, 259),  # slow part, trimmed up
-        (2.6e6, 1.0, 3, 251),
-        (1.5e6, 1.0, 11, 252),
+        (2.4e6, 0.4, 3, 254),  # fast part, trimmed down
+        (1.7e6, 0.4, 10, 258),  # slow part, trimmed up
+        (2.6e6, 1.0, 4, 258),
+        (1.5e6, 1.0, 9, 252),
     ],
 )
 def test_known_answers(f6, exponent, trim, code):
@@ -56,7 +58,7 @@ def test_known_answers(f6, exponent, trim, code):
     assert part.reads[0] == 6
 
 
-@pytest.mark.parametrize("exponent", [0.5, 0.75, 1.0])
+@pytest.mark.parametrize("exponent", [0.4, 0.5, 1.0])
 @pytest.mark.parametrize("f6", [1.55e6, 1.8e6, 1.95e6, 2.05e6, 2.3e6, 2.55e6])
 def test_search_finds_best_trim(f6, exponent):
     part = SyntheticPart(f6, exponent)
@@ -65,7 +67,7 @@ def test_search_finds_best_trim(f6, exponent):
 
 
 def test_clamped_at_top_makes_two_reads():
-    part = SyntheticPart(1.5e6, 0.5)
+    part = SyntheticPart(1.2e6, 0.5)
     result = TrimSearch(part, 256, 0.5).run()
     assert result.trim == 15
     assert part.reads == [6, 15]
@@ -73,12 +75,13 @@ def test_clamped_at_top_makes_two_reads():
 
 def test_predict_and_neighbour():
     assert predict_trim(256, 256, 0.5) == 6
-    assert predict_trim(213, 256, 0.5) == 2
-    assert predict_trim(301, 256, 0.5) == 11
+    assert predict_trim(213, 256, 0.5) == 3
+    assert predict_trim(301, 256, 0.5) == 9
     assert predict_trim(1000, 256, 0.5) == 15
     assert predict_trim(60, 256, 0.5) == 0
     assert predicted_code(256, 6, 0.5) == pytest.approx(256)
-    assert predicted_code(256, 13, 1.0) == pytest.approx(256 * 14 / 21)
+    assert predicted_code(256, 13, 1.0) == pytest.approx(256 * 8.5 / 15.5)
+    assert predicted_code(256, 0, 1.0) == pytest.approx(256 * 8.5 / 2.5)
 
     assert next_read(11, 259, 256) == 12
     assert next_read(11, 250, 256) == 10
@@ -111,7 +114,7 @@ def test_dead_oscillator_is_never_fast():
     with pytest.raises(DeadOscillatorError):
         TrimSearch(SyntheticPart(2.0e6, 0.5, dead_below=16), 256, 0.5).run()
 
-    starved = SyntheticPart(2.4e6, 0.5, dead_below=3)
+    starved = SyntheticPart(2.4e6, 0.5, dead_below=4)
     with pytest.raises(DeadOscillatorError):
         TrimSearch(starved, 256, 0.5).run()
 

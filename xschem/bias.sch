@@ -131,7 +131,7 @@ N 920 0 1060 0 {lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l41 lab=vp}
 T {half of MP2, I_ref/2} 1160 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 220 0 0 {name=MV L=4 W=0.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 220 0 0 {name=MV L=4 W=2.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -144,8 +144,8 @@ N 920 250 920 280 {lab=vss}
 C {lab_pin.sym} 920 280 0 1 {name=l43 lab=vss}
 N 920 220 1060 220 {lab=vss}
 C {lab_pin.sym} 1060 220 0 1 {name=l44 lab=vss}
-C {lab_pin.sym} 880 220 0 0 {name=l45 lab=vcmr}
-T {a seventh of the pair W/L at half its current: Vgs of the pair plus about its overdrive} 1160 210 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 220 0 0 {name=l45 lab=vg}
+T {W/L 0.6 keeps Vgs near threshold, so vcm follows the pair's Vth more than I_ref} 1160 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 440 0 0 {name=RF1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
 N 900 410 900 380 {lab=vcmr}
 C {lab_pin.sym} 900 380 0 1 {name=l46 lab=vcmr}
@@ -438,3 +438,27 @@ N 3620 1100 3760 1100 {lab=vss}
 C {lab_pin.sym} 3760 1100 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 3580 1100 0 0 {name=l132 lab=su}
 T {narrow, only kicks the PTAT mirror} 3860 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 2860 0 0 {name=RVA W=0.35 L=372 model=res_high_po spiceprefix=X mult=1}
+N 900 2830 900 2800 {lab=vcmr}
+C {lab_pin.sym} 900 2800 0 1 {name=l200 lab=vcmr}
+N 900 2890 900 2920 {lab=vg}
+C {lab_pin.sym} 900 2920 0 1 {name=l201 lab=vg}
+N 880 2860 840 2860 {lab=vss}
+C {lab_pin.sym} 840 2860 0 0 {name=l202 lab=vss}
+T {Vgs multiplier, vcm = 1.46 Vgs(MV) with RVB1 and RVB2} 1160 2850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 3080 0 0 {name=RVB1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+N 900 3050 900 3020 {lab=vg}
+C {lab_pin.sym} 900 3020 0 1 {name=l203 lab=vg}
+N 900 3110 900 3140 {lab=rvb}
+C {lab_pin.sym} 900 3140 0 1 {name=l204 lab=rvb}
+N 880 3080 840 3080 {lab=vss}
+C {lab_pin.sym} 840 3080 0 0 {name=l205 lab=vss}
+T {0.74 MOhm in all, about 1 uA of MP5's current} 1160 3070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 3300 0 0 {name=RVB2 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+N 900 3270 900 3240 {lab=rvb}
+C {lab_pin.sym} 900 3240 0 1 {name=l206 lab=rvb}
+N 900 3330 900 3360 {lab=vss}
+C {lab_pin.sym} 900 3360 0 1 {name=l207 lab=vss}
+N 880 3300 840 3300 {lab=vss}
+C {lab_pin.sym} 840 3300 0 0 {name=l208 lab=vss}
+T {same as RVB1} 1160 3290 0 0 0.2 0.2 {}

@@ -45,12 +45,12 @@ C {lab_pin.sym} 420 -160 0 1 {name=l15 lab=vdd}
 T {diode, same as each fold source} 440 -150 0 0 0.18 0.18 {}
 
 T {cascode gates} 740 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -160 0 0 {name=M4 L=1.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -160 0 0 {name=M4 L=1.5 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -190 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 780 -160 0 0 {name=l20 lab=vbpc}
 C {lab_pin.sym} 820 -130 0 1 {name=l21 lab=vbpc}
 C {lab_pin.sym} 820 -160 0 1 {name=l22 lab=vdd}
-T {Long PMOS diode: vbpc sits one fold-source drop plus one cascode Vsg below vdd, so it follows the supply and the pfet threshold and falls to ground at ss_cold.} 840 -150 0 0 0.18 0.18 {}
+T {Long PMOS diode: vbpc sits one fold-source drop plus one cascode Vsg below vdd, so it follows the supply and the pfet threshold. W=1.2 splits the ss_cold headroom at trim 15 evenly between the fold sources and the output cascodes.} 840 -150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -40 0 0 {name=M13 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -70 0 1 {name=l23 lab=vbpc}
 C {lab_pin.sym} 780 -40 0 0 {name=l24 lab=vbn}
@@ -72,12 +72,12 @@ C {lab_pin.sym} 1280 -160 0 0 {name=l32 lab=vbp}
 C {lab_pin.sym} 1320 -130 0 1 {name=l33 lab=vbnc}
 C {lab_pin.sym} 1320 -160 0 1 {name=l34 lab=vdd}
 T {5.25 uA, as a fold diode carries} 1340 -150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=M6 L=2 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=M6 L=3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -70 0 1 {name=l35 lab=vbnc}
 C {lab_pin.sym} 1280 -40 0 0 {name=l36 lab=vbnc}
 C {lab_pin.sym} 1320 -10 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1320 -40 0 1 {name=l38 lab=vss}
-T {W/L of a sixteenth of the cascode: about 0.2 V left across each mirror device} 1340 -30 0 0 0.18 0.18 {}
+T {W/L a 28th of the cascode's, so every NMOS mirror device keeps 60 mV over vdsat at ss_cold and trim 0} 1340 -30 0 0 0.18 0.18 {}
 
 T {section gating} -40 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -31,7 +31,7 @@ N 20 0 160 0 {lab=vss}
 C {lab_pin.sym} 160 0 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=iref}
 T {I_ref diode, two 2 um fingers} 260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN2 L=4 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MN2 L=4 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -45,8 +45,8 @@ C {lab_pin.sym} 20 280 0 1 {name=l16 lab=vss}
 N 20 220 160 220 {lab=vss}
 C {lab_pin.sym} 160 220 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} -20 220 0 0 {name=l18 lab=iref}
-T {one finger of MN1, I_ref/2} 260 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MPD L=2 W=14 nf=7 mult=1
+T {copy of MN1, I_ref} 260 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MPD L=2 W=34 nf=17 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -60,7 +60,7 @@ C {lab_pin.sym} 20 500 0 1 {name=l20 lab=vp}
 N 20 440 160 440 {lab=vdd}
 C {lab_pin.sym} 160 440 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 440 0 0 {name=l22 lab=vp}
-T {seven units at I_ref/2 give Iu = I_ref/14} 260 430 0 0 0.2 0.2 {}
+T {17 fingers at I_ref, so a two-finger Iu is 2 I_ref/17} 260 430 0 0 0.2 0.2 {}
 C {capa.sym} 0 660 0 0 {name=CW1 m=1 value=10f footprint=1206 device="wire load"}
 N 0 630 0 600 {lab=vp}
 C {lab_pin.sym} 0 600 0 1 {name=l23 lab=vp}
@@ -491,7 +491,7 @@ C {lab_pin.sym} 1960 3740 0 1 {name=l135 lab=vdd}
 C {lab_pin.sym} 1780 3740 0 0 {name=l136 lab=tnb}
 T {same as MUI0a} 2060 3730 0 0 0.2 0.2 {}
 T {t_ota mirror} 2640 -110 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MF0 L=2 W=16 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2700 0 0 0 {name=MF0 L=2 W=10 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -505,8 +505,8 @@ C {lab_pin.sym} 2720 60 0 1 {name=l138 lab=t_ota}
 N 2720 0 2860 0 {lab=vdd}
 C {lab_pin.sym} 2860 0 0 1 {name=l139 lab=vdd}
 C {lab_pin.sym} 2680 0 0 0 {name=l140 lab=vp}
-T {fixed part, 8 Iu, unit W=2 L=2} 2960 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 220 0 0 {name=MB00 L=2 W=2 nf=1 mult=1
+T {fixed part, 2.5 Iu in W=2 L=2 fingers, sized from f ~ tail^0.4} 2960 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 220 0 0 {name=MB00 L=2 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -521,7 +521,7 @@ N 2720 220 2860 220 {lab=vdd}
 C {lab_pin.sym} 2860 220 0 1 {name=l143 lab=vdd}
 C {lab_pin.sym} 2680 220 0 0 {name=l144 lab=go0}
 T {bit 0, 1 Iu} 2960 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 440 0 0 {name=MB01 L=2 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2700 440 0 0 {name=MB01 L=2 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -536,7 +536,7 @@ N 2720 440 2860 440 {lab=vdd}
 C {lab_pin.sym} 2860 440 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 2680 440 0 0 {name=l148 lab=go1}
 T {bit 1, 2 Iu} 2960 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 660 0 0 {name=MB02 L=2 W=8 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2700 660 0 0 {name=MB02 L=2 W=16 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -551,7 +551,7 @@ N 2720 660 2860 660 {lab=vdd}
 C {lab_pin.sym} 2860 660 0 1 {name=l151 lab=vdd}
 C {lab_pin.sym} 2680 660 0 0 {name=l152 lab=go2}
 T {bit 2, 4 Iu} 2960 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 880 0 0 {name=MB03 L=2 W=16 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2700 880 0 0 {name=MB03 L=2 W=32 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -573,7 +573,7 @@ N 2700 1130 2700 1160 {lab=vss}
 C {lab_pin.sym} 2700 1160 0 1 {name=l158 lab=vss}
 T {wire-load estimate} 2960 1090 0 0 0.2 0.2 {}
 T {t_in mirror} 3540 -110 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MF1 L=2 W=16 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3600 0 0 0 {name=MF1 L=2 W=10 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -587,8 +587,8 @@ C {lab_pin.sym} 3620 60 0 1 {name=l160 lab=t_in}
 N 3620 0 3760 0 {lab=vdd}
 C {lab_pin.sym} 3760 0 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 3580 0 0 0 {name=l162 lab=gi}
-T {fixed part, 8 Iu, unit W=2 L=2} 3860 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 220 0 0 {name=MB10 L=2 W=2 nf=1 mult=1
+T {fixed part, 2.5 Iu in W=2 L=2 fingers, sized from f ~ tail^0.4} 3860 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 220 0 0 {name=MB10 L=2 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -603,7 +603,7 @@ N 3620 220 3760 220 {lab=vdd}
 C {lab_pin.sym} 3760 220 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 3580 220 0 0 {name=l166 lab=gi0}
 T {bit 0, 1 Iu} 3860 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 440 0 0 {name=MB11 L=2 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3600 440 0 0 {name=MB11 L=2 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -618,7 +618,7 @@ N 3620 440 3760 440 {lab=vdd}
 C {lab_pin.sym} 3760 440 0 1 {name=l169 lab=vdd}
 C {lab_pin.sym} 3580 440 0 0 {name=l170 lab=gi1}
 T {bit 1, 2 Iu} 3860 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 660 0 0 {name=MB12 L=2 W=8 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3600 660 0 0 {name=MB12 L=2 W=16 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -633,7 +633,7 @@ N 3620 660 3760 660 {lab=vdd}
 C {lab_pin.sym} 3760 660 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 3580 660 0 0 {name=l174 lab=gi2}
 T {bit 2, 4 Iu} 3860 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 880 0 0 {name=MB13 L=2 W=16 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3600 880 0 0 {name=MB13 L=2 W=32 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -655,7 +655,7 @@ N 3600 1130 3600 1160 {lab=vss}
 C {lab_pin.sym} 3600 1160 0 1 {name=l180 lab=vss}
 T {wire-load estimate} 3860 1090 0 0 0.2 0.2 {}
 T {t_tia mirror} 4440 -110 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4500 0 0 0 {name=MF2 L=2 W=16 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 4500 0 0 0 {name=MF2 L=2 W=10 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -669,8 +669,8 @@ C {lab_pin.sym} 4520 60 0 1 {name=l182 lab=t_tia}
 N 4520 0 4660 0 {lab=vdd}
 C {lab_pin.sym} 4660 0 0 1 {name=l183 lab=vdd}
 C {lab_pin.sym} 4480 0 0 0 {name=l184 lab=gi}
-T {fixed part, 8 Iu, unit W=2 L=2} 4760 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4500 220 0 0 {name=MB20 L=2 W=2 nf=1 mult=1
+T {fixed part, 2.5 Iu in W=2 L=2 fingers, sized from f ~ tail^0.4} 4760 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 220 0 0 {name=MB20 L=2 W=4 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -685,7 +685,7 @@ N 4520 220 4660 220 {lab=vdd}
 C {lab_pin.sym} 4660 220 0 1 {name=l187 lab=vdd}
 C {lab_pin.sym} 4480 220 0 0 {name=l188 lab=gi0}
 T {bit 0, 1 Iu} 4760 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4500 440 0 0 {name=MB21 L=2 W=4 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 4500 440 0 0 {name=MB21 L=2 W=8 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -700,7 +700,7 @@ N 4520 440 4660 440 {lab=vdd}
 C {lab_pin.sym} 4660 440 0 1 {name=l191 lab=vdd}
 C {lab_pin.sym} 4480 440 0 0 {name=l192 lab=gi1}
 T {bit 1, 2 Iu} 4760 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4500 660 0 0 {name=MB22 L=2 W=8 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 4500 660 0 0 {name=MB22 L=2 W=16 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -715,7 +715,7 @@ N 4520 660 4660 660 {lab=vdd}
 C {lab_pin.sym} 4660 660 0 1 {name=l195 lab=vdd}
 C {lab_pin.sym} 4480 660 0 0 {name=l196 lab=gi2}
 T {bit 2, 4 Iu} 4760 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4500 880 0 0 {name=MB23 L=2 W=16 nf=8 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 4500 880 0 0 {name=MB23 L=2 W=32 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -6,8 +6,8 @@ def build(path):
 
     s.group("reference", 0, 0)
     s.n("MN1", "iref", "iref", "vss", "vss", 4, 4, nf=2, note="I_ref diode, two 2 um fingers")
-    s.n("MN2", "vp", "iref", "vss", "vss", 2, 4, note="one finger of MN1, I_ref/2")
-    s.p("MPD", "vp", "vp", "vdd", "vdd", 14, 2, nf=7, note="seven units at I_ref/2 give Iu = I_ref/14")
+    s.n("MN2", "vp", "iref", "vss", "vss", 4, 4, nf=2, note="copy of MN1, I_ref")
+    s.p("MPD", "vp", "vp", "vdd", "vdd", 34, 2, nf=17, note="17 fingers at I_ref, so a two-finger Iu is 2 I_ref/17")
     s.wire("CW1", "vp", "10f")
 
     s.group("test_en inverter", 0, 900)
@@ -34,9 +34,9 @@ def build(path):
 
     for col, (out, fixed, bits) in enumerate([("t_ota", "vp", "go"), ("t_in", "gi", "gi"), ("t_tia", "gi", "gi")]):
         s.group(f"{out} mirror", 2700 + 900 * col, 0)
-        s.p(f"MF{col}", out, fixed, "vdd", "vdd", 16, 2, nf=8, note="fixed part, 8 Iu, unit W=2 L=2")
+        s.p(f"MF{col}", out, fixed, "vdd", "vdd", 10, 2, nf=5, note="fixed part, 2.5 Iu in W=2 L=2 fingers, sized from f ~ tail^0.4")
         for k in range(4):
-            s.p(f"MB{col}{k}", out, f"{bits}{k}", "vdd", "vdd", 2 << k, 2, nf=1 << k, note=f"bit {k}, {1 << k} Iu")
+            s.p(f"MB{col}{k}", out, f"{bits}{k}", "vdd", "vdd", 4 << k, 2, nf=2 << k, note=f"bit {k}, {1 << k} Iu")
         s.wire(f"CW{2 + col}", out, "5f")
     s.write(path)
 if __name__ == "__main__":
