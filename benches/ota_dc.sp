@@ -48,16 +48,20 @@ foreach code $low $high
   echo "vcm_code{$code}_v = $&vcm_v"
   echo "itail_code{$code}_ua = $&tail_ua"
 
-  * margin of every device
+  * margin of every device, and of the bias-line sources that feed the diodes
   let worst = 1e4
-  foreach instance xota xplus xminus
+  foreach instance xota xplus xminus xlines
+    set pdevices = ( xm1 xm2 )
+    set ndevices = ( xm3 xm4 )
     strcmp same $instance xota
     if $same = 0
       set pdevices = ( xm1 xm2 xm6 xm7 xm12 xm15 xm18 xm19 )
       set ndevices = ( xm3 xm4 xm5 xm8 xm9 xm10 xm11 xm13 xm14 xm16 xm17 )
-    else
-      set pdevices = ( xm1 xm2 )
-      set ndevices = ( xm3 xm4 )
+    end
+    strcmp same $instance xlines
+    if $same = 0
+      set pdevices = ( xm5 )
+      set ndevices = ( xm2 xm13 )
     end
     foreach model pfet nfet
       strcmp same $model pfet

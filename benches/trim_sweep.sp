@@ -4,6 +4,10 @@ SYLNA trim sweep: notch against test-mode oscillator, OTA saturation margins and
 .include ../netlist/notch.spice
 .include ../netlist/channel.spice
 
+.param low=0 high=15
+.csparam low={low}
+.csparam high={high}
+
 vdd vdd 0 {vdd}
 
 * mixer, AC-coupled
@@ -39,7 +43,9 @@ set nfet = msky130_fd_pr__nfet_01v8
 op
 let supply = v(vdd)
 set supply = "$&supply"
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+set code = "$&low"
+set stop = "$&high"
+while $code le $stop
   * static trim code
   let b0 = $code - 2*floor($code/2)
   let b1 = floor($code/2) - 2*floor($code/4)
@@ -121,6 +127,22 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas ac f_notch min_at vm(out)
   set notch = "$&f_notch"
 
+  * every local minimum, because a split stopband makes the deepest point jump between nulls
+  let gain = vdb(out)
+  let points = length(gain)
+  let index = 1
+  set minima = ""
+  while index < points - 1
+    if gain[index] < gain[index - 1]
+      if gain[index] <= gain[index + 1]
+        let here = real(frequency[index])/1e6
+        let depth = gain[0] - gain[index]
+        set minima = "$minima $&here MHz $&depth dB,"
+      end
+    end
+    let index = index + 1
+  end
+
   * test-mode oscillator, 20 periods after 20 us
   tran 10n 40u 0 10n
   let half = $supply/2
@@ -133,7 +155,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set amp = "$&amplitude"
   let ratio = $notch/$osc
   set ratiovalue = "$&ratio"
-  echo "code $code notch $notch osc $osc ratio $ratiovalue c2 $amp mV"
+  echo "code $code notch $notch osc $osc ratio $ratiovalue c2 $amp mV minima, depth under 1 MHz:$minima"
+  let next = $code + 1
+  set code = "$&next"
   destroy all
 end
 .endc

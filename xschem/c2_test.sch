@@ -38,13 +38,13 @@ C {lab_pin.sym} 20 70 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 20 40 0 1 {name=l14 lab=vss}
 
 T {negative gm, weak inversion} 540 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -260 0 0 {name=M3 L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -260 0 0 {name=M3 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -290 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 580 -260 0 0 {name=l16 lab=pd}
 C {lab_pin.sym} 620 -230 0 1 {name=l17 lab=pd}
 C {lab_pin.sym} 620 -260 0 1 {name=l18 lab=vdd}
-T {mirror of the c2-side current} 640 -250 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -260 0 0 {name=M4 L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mirror of the c2-side current. W/L 4 lifts pd, so the pair keeps its drain headroom with vcm at 1.12 V at ss_cold. The gate area stays at 4 um2 because the pole at pd moves the oscillator.} 640 -250 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -260 0 0 {name=M4 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -290 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 880 -260 0 0 {name=l20 lab=pd}
 C {lab_pin.sym} 920 -230 0 1 {name=l21 lab=c2}
