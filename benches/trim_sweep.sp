@@ -143,18 +143,26 @@ while $code le $stop
     let index = index + 1
   end
 
-  * test-mode oscillator, 20 periods after 20 us
+  * test-mode oscillator, 10 periods after 20 us
   tran 10n 40u 0 10n
   let half = $supply/2
+  let edge_a = 0
+  let edge_b = 0
   meas tran edge_a when v(clk_osc)=half rise=1 td=20u
-  meas tran edge_b when v(clk_osc)=half rise=21 td=20u
+  meas tran edge_b when v(clk_osc)=half rise=11 td=20u
   meas tran c2_pp pp v(c2probe) from=30u to=40u
-  let f_osc = 20/(edge_b - edge_a)
-  set osc = "$&f_osc"
   let amplitude = 500*c2_pp
   set amp = "$&amplitude"
-  let ratio = $notch/$osc
-  set ratiovalue = "$&ratio"
+
+  * A slow or dead oscillator leaves the edges at zero, so it prints none.
+  set osc = none
+  set ratiovalue = none
+  if edge_b > edge_a
+    let f_osc = 10/(edge_b - edge_a)
+    set osc = "$&f_osc"
+    let ratio = $notch/$osc
+    set ratiovalue = "$&ratio"
+  end
   echo "code $code notch $notch osc $osc ratio $ratiovalue c2 $amp mV minima, depth under 1 MHz:$minima"
   let next = $code + 1
   set code = "$&next"
