@@ -12,4 +12,4 @@
 | ss_cold | 6: 323, 12: 267, 13: 262 | 13 | 262 |
 | ff_hot | 6: 200, 2: 265, 3: 241 | 2 | 265 |
 
-The reads are those of `testmode` (signoff sim, schematic) against a target of 260.4. Every corner keeps two codes to spare, but the step from code 2 to 3 at ff_hot is 10 %, so the trim error there can reach 5 % against the 4.5 % budget. With exponents from 0.30 (ss_cold, codes 12 to 13) to 0.44 (ff_hot) the corners need a tail ratio of 3.37, while a linear mirror with two spare codes at each end and a 9 % step at ff_hot reaches 3.38 at most, so no offset k meets both.
+The reads are those of `testmode` (signoff sim, schematic) against a target of 260.4. Every corner keeps two codes to spare, but the step from code 2 to 3 at ff_hot is 10 %, so the trim error there can reach 5 % against the 4.5 % budget. With exponents from 0.30 (ss_cold, codes 12 to 13) to 0.44 (ff_hot) the corners need a tail ratio of 3.37, while a linear mirror with two spare codes at each end and a 9 % step at ff_hot reaches 3.38 at most, which leaves no room for mismatch samples.
