@@ -3,24 +3,39 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 BUILD := build
 CONFIG := signoff/sylna.toml
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists sim test signoff review clean
+.PHONY: all netlists layout sim test signoff review clean
 
 all: netlists rtl
 
 include rtl/Makefile.inc
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BUILD)/lvs/resonator_core.spice
+
+# The OTA's estimated wire loads are ideal capacitors, which no layout can match.
+# The drawn core brings its own wiring, so they are left out of its LVS source.
+$(BUILD)/lvs/resonator_core.spice: $(BUILD)/xschem/resonator_core.spice
+	@mkdir -p $(@D)
+	sed '/^C[0-9]/d' $< > $@
+
+# the drawn resonator core, its GDS and a picture
+layout: $(BUILD)/lvs/resonator_core.spice
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    $(abspath layout/resonator_core.tcl) < /dev/null
+	@test -s $(BUILD)/layout/resonator_core.gds
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/resonator_core.gds doc/plots/resonator_core.png
 
 # xschem needs its user folder, and runs started together need the undo buffer in memory.
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
 	    -o $(abspath $(@D)) -N $(notdir $@) $<
 	@test -s $@
 
