@@ -27,6 +27,7 @@ $(BUILD)/lvs/resonator_core.spice: $(BUILD)/xschem/resonator_core.spice
 # the drawn resonator core, its GDS and a picture
 layout: $(BUILD)/lvs/resonator_core.spice
 	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/*.mag $(BUILD)/layout/*.gds
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    $(abspath layout/resonator_core.tcl) < /dev/null
 	@test -s $(BUILD)/layout/resonator_core.gds
