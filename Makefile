@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
 .PHONY: all netlists layout sim test signoff review clean
 
-all: netlists rtl
+all: netlists rtl $(BUILD)/layout/resonator_core.gds
 
 include rtl/Makefile.inc
 
@@ -24,13 +24,17 @@ $(BUILD)/lvs/resonator_core.spice: $(BUILD)/xschem/resonator_core.spice
 	@mkdir -p $(@D)
 	sed '/^C[0-9]/d' $< > $@
 
-# the drawn resonator core, its GDS and a picture
-layout: $(BUILD)/lvs/resonator_core.spice
-	@mkdir -p $(BUILD)/layout
-	rm -f $(BUILD)/layout/*.mag $(BUILD)/layout/*.gds
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+# the drawn resonator core: Magic writes only the GDS, so no stale .mag can be loaded
+$(BUILD)/layout/resonator_core.gds: layout/resonator_core.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    $(abspath layout/resonator_core.tcl) < /dev/null
-	@test -s $(BUILD)/layout/resonator_core.gds
+	@test -s $@
+
+layout: $(BUILD)/lvs/resonator_core.spice
+	rm -f $(BUILD)/layout/resonator_core.gds
+	$(MAKE) $(BUILD)/layout/resonator_core.gds
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/resonator_core.gds doc/plots/resonator_core.png
 
 # xschem needs its user folder, and runs started together need the undo buffer in memory.
