@@ -16,11 +16,11 @@ set sizes {
 }
 
 # MIM unit side, unit counts and the array of units without its dummy ring
-set unit_side 11.70
-set c_c2_units 6
-set c_l2_units 49
+set unit_side 13.31
+set c_c2_units 4
+set c_l2_units 36
 set array_rows 5
-set array_columns 11
+set array_columns 8
 
 # routing grid
 set track_pitch 0.6
@@ -331,31 +331,58 @@ set row_below {
     {xdif2_a3 ota_output       {vdd vdd vss vss out a3 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc}}
 }
 set ports {vdd vss i2 a2 c2 i1 a1 i3 a3 vcm vbn vbp vbpc vbnc run test_en}
-set shared [concat $ports {int2_gn1 int2_gn2 int2_gp1 int2_gp2 dif2_gn1 dif2_gn2 dif2_gp1 dif2_gp2}]
 
-# Two channels of shared tracks lie between the rows, one for each row, so
-# that pins from above and below never meet on metal3. Joiners at the left end
-# tie each net's two tracks.
+# Signal tracks alternate with supply and bias tracks, which shield them.
+set track_order {
+    vdd c2 vss a2 vbn i2 vbp i1 vbpc a1 vbnc i3 vcm a3 run
+    int2_gn1 int2_gn2 int2_gp1 int2_gp2 test_en dif2_gn1 dif2_gn2 dif2_gp1 dif2_gp2
+}
+set channel_pitch 0.8
+
+# Each row has a channel of its own, so that pins from above and below never
+# meet on metal3. Joiners at the left end tie a net's two tracks.
+proc row_nets {entries {more {}}} {
+    global pins track_order
+    set used $more
+    foreach entry $entries {
+        lassign $entry name cell map
+        foreach pin [dict keys $pins($cell)] {
+            lappend used [dict get $map $pin]
+        }
+    }
+    set nets {}
+    foreach net $track_order {
+        if {$net in $used} {lappend nets $net}
+    }
+    return $nets
+}
+set above_nets [row_nets $row_above]
+set below_nets [row_nets $row_below {c2 i2 vss}]
+
 set row_left 3.0
 set channel_top -2.0
 foreach entry $row_above {
     lassign $outline([lindex $entry 1]) width lower upper
     set channel_top [expr {min($channel_top, $lower - 1.0)}]
 }
-set channel_height [expr {([llength $shared] - 1) * $track_pitch}]
 array set above_y {}
 array set below_y {}
-set index 0
-foreach net $shared {
-    set above_y($net) [expr {$channel_top - $index * $track_pitch}]
-    set below_y($net) [expr {$channel_top - $channel_height - 2.0 - $index * $track_pitch}]
-    incr index
+set y $channel_top
+foreach net $above_nets {
+    set above_y($net) $y
+    set y [expr {$y - $channel_pitch}]
 }
-set channel_bottom [expr {$channel_top - 2 * $channel_height - 2.0}]
+set y [expr {$y - 1.2}]
+foreach net $below_nets {
+    set below_y($net) $y
+    set y [expr {$y - $channel_pitch}]
+}
+set channel_bottom [expr {$y + $channel_pitch}]
 
 # both rows and their pins
+array set track_end {}
 proc place_row {entries x y_origin flip track} {
-    global outline pins m3_width
+    global outline pins m3_width track_end
     upvar $track track_y
     set extent $x
     foreach entry $entries {
@@ -369,6 +396,10 @@ proc place_row {entries x y_origin flip track} {
             set x_net [expr {$x + $x_pin}]
             rect metal3 [expr {$x_net - $m3_width / 2}] $y_pin [expr {$x_net + $m3_width / 2}] $track_y($net)
             square via2 $x_net $track_y($net) 0.4
+            set key $track,$net
+            if {![info exists track_end($key)] || $track_end($key) < $x_net} {
+                set track_end($key) $x_net
+            }
         }
         set extent [expr {$x + $width}]
         set x [expr {$x + $width + 3.0}]
@@ -384,7 +415,6 @@ foreach entry $row_below {
 }
 set origin_below [expr {$channel_bottom - 1.0 - $highest_below}]
 set right_below [place_row $row_below $row_left $origin_below 1 below_y]
-set right [expr {max($right_above, $right_below)}]
 
 set lowest_below 1e9
 foreach entry $row_below {
@@ -392,10 +422,11 @@ foreach entry $row_below {
     set lowest_below [expr {min($lowest_below, $origin_below - $upper)}]
 }
 
-# MIM array. Each column has a metal4 track on each side of its plates: c2
-# on the left, up to a bar above the array, and i2 on the right, down to a bar
-# below. A dummy's top plate is tied to the bottom-plate contact of its own
-# unit, or of the unit to its left in the bottom row, where the i2 tracks pass.
+# MIM array. Each column's i2 track runs left of its plates, in the gap
+# between columns, down to a bar below the array. The c2 track runs between
+# the plates and their bottom-plate contacts, up to a bar above. A dummy's top
+# plate is tied to a bottom-plate contact beside it, on the side that no track
+# passes. One metal3 sheet joins the bottom plates.
 set frame [expr {$unit_side + 1.86}]
 set pitch_x [expr {$unit_side + 2.9}]
 set pitch_y [expr {$unit_side + 1.6}]
@@ -406,9 +437,13 @@ set plate_right [expr {$unit_side / 2.0 - 0.925}]
 set contact_left [expr {$unit_side / 2.0 + 0.43}]
 set contact_right [expr {$unit_side / 2.0 + 0.91}]
 
-set c_c2_places {{1 3} {3 7} {1 7} {3 3} {2 1} {2 9}}
+set c_c2_places {{1 2} {3 5} {1 5} {3 2}}
 if {[llength $c_c2_places] != $c_c2_units || $array_rows * $array_columns - $c_c2_units != $c_l2_units} {
     error "the array does not hold $c_c2_units and $c_l2_units units"
+}
+set c2_columns {}
+foreach place $c_c2_places {
+    lappend c2_columns [expr {[lindex $place 1] + 1}]
 }
 
 set sheet_left 0.0
@@ -427,16 +462,16 @@ for {set row 0} {$row < $rows} {incr row} {
         set active_column [expr {$column - 1}]
         set inside [expr {$active_row >= 0 && $active_row < $array_rows && $active_column >= 0 && $active_column < $array_columns}]
         if {!$inside} {
-            if {$row == $rows - 1 && $column > 0} {
+            if {$row == 0 && $column in $c2_columns} {
                 rect metal4 [expr {$x - $pitch_x + $contact_right - 0.1}] [expr {$y - 1.0}] [expr {$x + $plate_left + 0.1}] [expr {$y + 1.0}]
             } else {
                 rect metal4 [expr {$x + $plate_right - 0.1}] [expr {$y - 1.0}] [expr {$x + $contact_left + 0.1}] [expr {$y + 1.0}]
             }
         } elseif {[list $active_row $active_column] in $c_c2_places} {
-            rect metal4 [expr {$x + $plate_left - 1.15}] [expr {$y - 1.0}] [expr {$x + $plate_left + 0.1}] [expr {$y + 1.0}]
+            rect metal4 [expr {$x + $plate_right - 0.1}] [expr {$y - 1.0}] [expr {$x + $plate_right + 1.05}] [expr {$y + 1.0}]
             lappend c2_column($column) $y
         } else {
-            rect metal4 [expr {$x + $plate_right - 0.1}] [expr {$y - 1.0}] [expr {$x + $plate_right + 1.05}] [expr {$y + 1.0}]
+            rect metal4 [expr {$x + $plate_left - 1.15}] [expr {$y - 1.0}] [expr {$x + $plate_left + 0.1}] [expr {$y + 1.0}]
             lappend i2_column($column) $y
         }
     }
@@ -450,23 +485,27 @@ rect metal3 $sheet_left $sheet_top $sheet_right $sheet_bottom
 # plate tracks and bars
 set c2_bar [expr {$sheet_top + 1.0}]
 set i2_bar [expr {$sheet_bottom - 1.0}]
+set c2_end 0.0
+set i2_end 0.0
 foreach column [array names c2_column] {
-    set x [expr {$first_x + $column * $pitch_x + $plate_left - 0.8}]
+    set x [expr {$first_x + $column * $pitch_x + $plate_right + 0.725}]
+    set c2_end [expr {max($c2_end, $x + 0.325)}]
     set low [expr {[tcl::mathfunc::min {*}$c2_column($column)] - 1.0}]
-    rect metal4 [expr {$x - 0.35}] $low [expr {$x + 0.35}] [expr {$c2_bar + 0.5}]
+    rect metal4 [expr {$x - 0.325}] $low [expr {$x + 0.325}] [expr {$c2_bar + 0.5}]
 }
 foreach column [array names i2_column] {
-    set x [expr {$first_x + $column * $pitch_x + $plate_right + 0.725}]
+    set x [expr {$first_x + $column * $pitch_x + $plate_left - 0.8}]
+    set i2_end [expr {max($i2_end, $x + 0.35)}]
     set high [expr {[tcl::mathfunc::max {*}$i2_column($column)] + 1.0}]
-    rect metal4 [expr {$x - 0.325}] $high [expr {$x + 0.325}] [expr {$i2_bar - 0.5}]
+    rect metal4 [expr {$x - 0.35}] $high [expr {$x + 0.35}] [expr {$i2_bar - 0.5}]
 }
 
 # spines from the lower channel to the array
 set spine_i2 -3.0
 set spine_c2 -1.4
 set spine_vss 1.0
-rect metal4 [expr {$spine_c2 - 0.3}] [expr {$c2_bar - 0.5}] $sheet_right [expr {$c2_bar + 0.5}]
-rect metal4 [expr {$spine_i2 - 0.5}] [expr {$i2_bar - 0.5}] $sheet_right [expr {$i2_bar + 0.5}]
+rect metal4 [expr {$spine_c2 - 0.3}] [expr {$c2_bar - 0.5}] $c2_end [expr {$c2_bar + 0.5}]
+rect metal4 [expr {$spine_i2 - 0.5}] [expr {$i2_bar - 0.5}] $i2_end [expr {$i2_bar + 0.5}]
 rect metal3 [expr {$spine_c2 - 0.2}] $below_y(c2) [expr {$spine_c2 + 0.2}] $c2_bar
 square via2 $spine_c2 $below_y(c2) 0.4
 square via3 $spine_c2 $c2_bar 0.4
@@ -476,25 +515,34 @@ square via2 $spine_i2 $below_y(i2) 0.4
 square via3 $spine_i2 [expr {$c2_bar + 2.0}] 0.4
 rect metal3 [expr {$spine_vss - 0.2}] $below_y(vss) [expr {$spine_vss + 0.2}] $sheet_top
 square via2 $spine_vss $below_y(vss) 0.4
+foreach net {c2 i2 vss} {
+    set spine [set spine_$net]
+    if {![info exists track_end(below_y,$net)] || $track_end(below_y,$net) < $spine} {
+        set track_end(below_y,$net) $spine
+    }
+}
 
-# shared tracks, joiners and port labels
-set channel_right [expr {max($right, $sheet_right)}]
+# joiners, then each track from the left end to its last pin
 set joiner_x [expr {$spine_i2 - 1.2}]
-foreach net $shared {
+foreach net $above_nets {
+    if {$net ni $below_nets} {continue}
     rect metal3 [expr {$joiner_x - 0.15}] $above_y($net) [expr {$joiner_x + 0.15}] $below_y($net)
     square via2 $joiner_x $above_y($net) 0.4
     square via2 $joiner_x $below_y($net) 0.4
     set joiner_x [expr {$joiner_x - $slot_pitch}]
 }
 set channel_left [expr {$joiner_x - 0.6}]
-foreach net $shared {
-    foreach y [list $above_y($net) $below_y($net)] {
-        rect metal2 $channel_left [expr {$y - $track_width / 2}] $channel_right [expr {$y + $track_width / 2}]
+foreach {track nets} [list above_y $above_nets below_y $below_nets] {
+    foreach net $nets {
+        set y [set ${track}($net)]
+        rect metal2 $channel_left [expr {$y - $track_width / 2}] [expr {$track_end($track,$net) + 0.2}] [expr {$y + $track_width / 2}]
     }
 }
+
+# port labels on the left end of their tracks
 set index 1
 foreach net $ports {
-    set y $above_y($net)
+    set y [expr {$net in $above_nets ? $above_y($net) : $below_y($net)}]
     box values [snapped $channel_left]um [snapped [expr {$y - 0.15}]]um [snapped [expr {$channel_left + 0.3}]]um [snapped [expr {$y + 0.15}]]um
     label $net FreeSans 0.2 0 0 0 c metal2
     port make $index
