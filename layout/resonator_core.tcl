@@ -23,7 +23,7 @@ set array_rows 5
 set array_columns 8
 
 # routing grid
-set track_pitch 0.6
+set track_pitch 0.8
 set track_width 0.4
 set slot_pitch 0.8
 set m3_width 0.3
@@ -259,16 +259,22 @@ proc row_cell {cell devices ports} {
 
 # subcells
 row_cell ota_core {
-    {degeneration {vdd sp1 vss}}
-    {degeneration {vdd sp2 vss}}
-    {tail_source  {f1 vbp sp1 vdd}}
-    {fold_cascode {gn1 vbpc f1 vdd}}
-    {p_source     {y1 gp1 vdd vdd}}
     {p_cascode    {gp1 vbpc y1 vdd}}
-    {p_cascode    {gp2 vbpc y2 vdd}}
-    {p_source     {y2 gp2 vdd vdd}}
-    {fold_cascode {gn2 vbpc f2 vdd}}
+    {p_source     {y1 gp1 vdd vdd}}
+    {fold_cascode {gn1 vbpc f1 vdd}}
+    {tail_source  {f1 vbp sp1 vdd}}
     {tail_source  {f2 vbp sp2 vdd}}
+    {fold_cascode {gn2 vbpc f2 vdd}}
+    {p_source     {y2 gp2 vdd vdd}}
+    {p_cascode    {gp2 vbpc y2 vdd}}
+    {n_cascode    {gp1 vbnc x1 vss}}
+    {n_mirror     {x1 gn1 vss vss}}
+    {n_cascode    {gn1 vbnc d1 vss}}
+    {n_mirror     {d1 gn1 vss vss}}
+    {n_mirror     {d2 gn2 vss vss}}
+    {n_cascode    {gn2 vbnc d2 vss}}
+    {n_mirror     {x2 gn2 vss vss}}
+    {n_cascode    {gp2 vbnc x2 vss}}
     {pair         {vss vss vss vss} 2}
     {pair         {f1 inp tail vss} 2}
     {pair         {f2 inn tail vss} 2}
@@ -276,14 +282,8 @@ row_cell ota_core {
     {pair         {f1 inp tail vss} 2}
     {pair         {vss vss vss vss} 2}
     {tail         {tail vbn vss vss}}
-    {n_cascode    {gn1 vbnc d1 vss}}
-    {n_mirror     {d1 gn1 vss vss}}
-    {n_cascode    {gp1 vbnc x1 vss}}
-    {n_mirror     {x1 gn1 vss vss}}
-    {n_mirror     {x2 gn2 vss vss}}
-    {n_cascode    {gp2 vbnc x2 vss}}
-    {n_mirror     {d2 gn2 vss vss}}
-    {n_cascode    {gn2 vbnc d2 vss}}
+    {degeneration {vdd sp1 vss}}
+    {degeneration {vdd sp2 vss}}
 } {vdd vss inp inn vbn vbp vbpc vbnc gn1 gn2 gp1 gp2}
 
 row_cell ota_output {
@@ -310,18 +310,18 @@ set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $uni
 load resonator_core -silent
 box values 0 0 0 0
 
-# The copies sit in two rows around one channel of shared tracks, INT2's above
-# and DIF2's below, turned upside down so that their pins face the channel.
+# INT2 and its copies sit in a row above the shared tracks, DIF2 and its
+# copies below, turned upside down so that their pins face the tracks. Each
+# OTA has its pins at its left end, next to its copies.
 set row_above {
-    {xint2    ota_core         {vdd vdd vss vss inp i2 inn vcm vbn vbn vbp vbp vbpc vbpc vbnc vbnc gn1 int2_gn1 gn2 int2_gn2 gp1 int2_gp1 gp2 int2_gp2}}
     {xint2_c2 ota_output_gated {vdd vdd vss vss out c2 gp int2_gp2 gn int2_gn1 vbpc vbpc vbnc vbnc en test_en enb run}}
     {xint2_i1 ota_output       {vdd vdd vss vss out i1 gp int2_gp1 gn int2_gn2 vbpc vbpc vbnc vbnc}}
     {xint2_a1 ota_output       {vdd vdd vss vss out a1 gp int2_gp1 gn int2_gn2 vbpc vbpc vbnc vbnc}}
     {xint2_i3 ota_output       {vdd vdd vss vss out i3 gp int2_gp2 gn int2_gn1 vbpc vbpc vbnc vbnc}}
     {xint2_a3 ota_output       {vdd vdd vss vss out a3 gp int2_gp2 gn int2_gn1 vbpc vbpc vbnc vbnc}}
+    {xint2    ota_core         {vdd vdd vss vss inp i2 inn vcm vbn vbn vbp vbp vbpc vbpc vbnc vbnc gn1 int2_gn1 gn2 int2_gn2 gp1 int2_gp1 gp2 int2_gp2}}
 }
 set row_below {
-    {xdif2    ota_core         {vdd vdd vss vss inp a2 inn c2 vbn vbn vbp vbp vbpc vbpc vbnc vbnc gn1 dif2_gn1 gn2 dif2_gn2 gp1 dif2_gp1 gp2 dif2_gp2}}
     {xdif2_c2 ota_output_gated {vdd vdd vss vss out c2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en run enb test_en}}
     {xdif2_a2 ota_output_gated {vdd vdd vss vss out a2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en run enb test_en}}
     {xdif2_i2 ota_output_gated {vdd vdd vss vss out i2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en test_en enb run}}
@@ -329,6 +329,7 @@ set row_below {
     {xdif2_a1 ota_output       {vdd vdd vss vss out a1 gp dif2_gp1 gn dif2_gn2 vbpc vbpc vbnc vbnc}}
     {xdif2_i3 ota_output       {vdd vdd vss vss out i3 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc}}
     {xdif2_a3 ota_output       {vdd vdd vss vss out a3 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc}}
+    {xdif2    ota_core         {vdd vdd vss vss inp a2 inn c2 vbn vbn vbp vbp vbpc vbpc vbnc vbnc gn1 dif2_gn1 gn2 dif2_gn2 gp1 dif2_gp1 gp2 dif2_gp2}}
 }
 set ports {vdd vss i2 a2 c2 i1 a1 i3 a3 vcm vbn vbp vbpc vbnc run test_en}
 
@@ -381,8 +382,9 @@ set channel_bottom [expr {$y + $channel_pitch}]
 
 # both rows and their pins
 array set track_end {}
+array set track_start {}
 proc place_row {entries x y_origin flip track} {
-    global outline pins m3_width track_end
+    global outline pins m3_width track_end track_start
     upvar $track track_y
     set extent $x
     foreach entry $entries {
@@ -400,9 +402,12 @@ proc place_row {entries x y_origin flip track} {
             if {![info exists track_end($key)] || $track_end($key) < $x_net} {
                 set track_end($key) $x_net
             }
+            if {![info exists track_start($key)] || $track_start($key) > $x_net} {
+                set track_start($key) $x_net
+            }
         }
         set extent [expr {$x + $width}]
-        set x [expr {$x + $width + 3.0}]
+        set x [expr {$x + $width + 1.0}]
     }
     return $extent
 }
@@ -520,6 +525,7 @@ foreach net {c2 i2 vss} {
     if {![info exists track_end(below_y,$net)] || $track_end(below_y,$net) < $spine} {
         set track_end(below_y,$net) $spine
     }
+    set track_start(below_y,$net) $spine
 }
 
 # joiners, then each track from the left end to its last pin
@@ -535,7 +541,11 @@ set channel_left [expr {$joiner_x - 0.6}]
 foreach {track nets} [list above_y $above_nets below_y $below_nets] {
     foreach net $nets {
         set y [set ${track}($net)]
-        rect metal2 $channel_left [expr {$y - $track_width / 2}] [expr {$track_end($track,$net) + 0.2}] [expr {$y + $track_width / 2}]
+        set start [expr {$track_start($track,$net) - 0.2}]
+        if {$net in $ports || ($net in $above_nets && $net in $below_nets)} {
+            set start $channel_left
+        }
+        rect metal2 $start [expr {$y - $track_width / 2}] [expr {$track_end($track,$net) + 0.2}] [expr {$y + $track_width / 2}]
     }
 }
 
