@@ -312,23 +312,25 @@ box values 0 0 0 0
 
 # INT2 and its copies sit in a row above the shared tracks, DIF2 and its
 # copies below, turned upside down so that their pins face the tracks. Each
-# OTA has its pins at its left end, next to its copies.
+# OTA has its pins at its left end, next to its copies. The copies onto the
+# A and I nodes come first, next to the joiners, because every femtofarad
+# there costs gain at 8 MHz.
 set row_above {
-    {xint2_c2 ota_output_gated {vdd vdd vss vss out c2 gp int2_gp2 gn int2_gn1 vbpc vbpc vbnc vbnc en test_en enb run}}
     {xint2_i1 ota_output       {vdd vdd vss vss out i1 gp int2_gp1 gn int2_gn2 vbpc vbpc vbnc vbnc}}
     {xint2_a1 ota_output       {vdd vdd vss vss out a1 gp int2_gp1 gn int2_gn2 vbpc vbpc vbnc vbnc}}
     {xint2_i3 ota_output       {vdd vdd vss vss out i3 gp int2_gp2 gn int2_gn1 vbpc vbpc vbnc vbnc}}
     {xint2_a3 ota_output       {vdd vdd vss vss out a3 gp int2_gp2 gn int2_gn1 vbpc vbpc vbnc vbnc}}
+    {xint2_c2 ota_output_gated {vdd vdd vss vss out c2 gp int2_gp2 gn int2_gn1 vbpc vbpc vbnc vbnc en test_en enb run}}
     {xint2    ota_core         {vdd vdd vss vss inp i2 inn vcm vbn vbn vbp vbp vbpc vbpc vbnc vbnc gn1 int2_gn1 gn2 int2_gn2 gp1 int2_gp1 gp2 int2_gp2}}
 }
 set row_below {
-    {xdif2_c2 ota_output_gated {vdd vdd vss vss out c2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en run enb test_en}}
-    {xdif2_a2 ota_output_gated {vdd vdd vss vss out a2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en run enb test_en}}
-    {xdif2_i2 ota_output_gated {vdd vdd vss vss out i2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en test_en enb run}}
     {xdif2_i1 ota_output       {vdd vdd vss vss out i1 gp dif2_gp1 gn dif2_gn2 vbpc vbpc vbnc vbnc}}
     {xdif2_a1 ota_output       {vdd vdd vss vss out a1 gp dif2_gp1 gn dif2_gn2 vbpc vbpc vbnc vbnc}}
     {xdif2_i3 ota_output       {vdd vdd vss vss out i3 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc}}
     {xdif2_a3 ota_output       {vdd vdd vss vss out a3 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc}}
+    {xdif2_c2 ota_output_gated {vdd vdd vss vss out c2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en run enb test_en}}
+    {xdif2_i2 ota_output_gated {vdd vdd vss vss out i2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en test_en enb run}}
+    {xdif2_a2 ota_output_gated {vdd vdd vss vss out a2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en run enb test_en}}
     {xdif2    ota_core         {vdd vdd vss vss inp a2 inn c2 vbn vbn vbp vbp vbpc vbpc vbnc vbnc gn1 dif2_gn1 gn2 dif2_gn2 gp1 dif2_gp1 gp2 dif2_gp2}}
 }
 set ports {vdd vss i2 a2 c2 i1 a1 i3 a3 vcm vbn vbp vbpc vbnc run test_en}
@@ -339,6 +341,7 @@ set track_order {
     int2_gn1 int2_gn2 int2_gp1 int2_gp2 test_en dif2_gn1 dif2_gn2 dif2_gp1 dif2_gp2
 }
 set channel_pitch 0.8
+set shared_width 0.2
 
 # Each row has a channel of its own, so that pins from above and below never
 # meet on metal3. Joiners at the left end tie a net's two tracks.
@@ -530,8 +533,11 @@ foreach net {c2 i2 vss} {
 
 # joiners, then each track from the left end to its last pin
 set joiner_x [expr {$spine_i2 - 1.2}]
-foreach net $above_nets {
-    if {$net ni $below_nets} {continue}
+set joined {}
+foreach net [concat {i1 a1 i3 a3} $above_nets] {
+    if {$net ni $below_nets || $net in $joined} {continue}
+    lappend joined $net
+    set joiner($net) $joiner_x
     rect metal3 [expr {$joiner_x - 0.15}] $above_y($net) [expr {$joiner_x + 0.15}] $below_y($net)
     square via2 $joiner_x $above_y($net) 0.4
     square via2 $joiner_x $below_y($net) 0.4
@@ -542,18 +548,21 @@ foreach {track nets} [list above_y $above_nets below_y $below_nets] {
     foreach net $nets {
         set y [set ${track}($net)]
         set start [expr {$track_start($track,$net) - 0.2}]
-        if {$net in $ports || ($net in $above_nets && $net in $below_nets)} {
-            set start $channel_left
+        if {$net in $joined} {
+            set start [expr {$joiner($net) - 0.3}]
         }
-        rect metal2 $start [expr {$y - $track_width / 2}] [expr {$track_end($track,$net) + 0.2}] [expr {$y + $track_width / 2}]
+        set label_x($track,$net) $start
+        rect metal2 $start [expr {$y - $shared_width / 2}] [expr {$track_end($track,$net) + 0.2}] [expr {$y + $shared_width / 2}]
     }
 }
 
 # port labels on the left end of their tracks
 set index 1
 foreach net $ports {
-    set y [expr {$net in $above_nets ? $above_y($net) : $below_y($net)}]
-    box values [snapped $channel_left]um [snapped [expr {$y - 0.15}]]um [snapped [expr {$channel_left + 0.3}]]um [snapped [expr {$y + 0.15}]]um
+    set track [expr {$net in $above_nets ? "above_y" : "below_y"}]
+    set y [set ${track}($net)]
+    set x $label_x($track,$net)
+    box values [snapped $x]um [snapped [expr {$y - 0.1}]]um [snapped [expr {$x + 0.2}]]um [snapped [expr {$y + 0.1}]]um
     label $net FreeSans 0.2 0 0 0 c metal2
     port make $index
     incr index
