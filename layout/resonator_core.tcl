@@ -1,6 +1,8 @@
 # resonator_core drawn from the kit's device generators, written to resonator_core.gds
 
 # device sizes: kind, total W, L, fingers (res: W, L)
+# LVS compares every size with the OTA schematics, so a resize there fails LVS
+# until this table follows it.
 set sizes {
     tail_source    {pfet 3    0.5  1}
     pair           {nfet 2    2    1}
@@ -92,6 +94,9 @@ proc device_shape {role split nets} {
     }
 
     lassign $nets drain gate source body
+    if {$length < 0.185 && $fingers > 1} {
+        error "$role: the generator stretches the finger pitch below L = 0.185 um, which these offsets do not follow"
+    }
     set pitch [expr {$length + 0.29}]
     set finger [expr {double($width) / $fingers / $split}]
     if {$kind eq "nfet"} {
