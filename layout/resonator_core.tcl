@@ -17,12 +17,12 @@ set sizes {
     degeneration   {res  0.35 10.8 1}
 }
 
-# MIM unit side, unit counts and the array of units without its dummy ring
-set unit_side 13.31
-set c_c2_units 4
-set c_l2_units 36
-set array_rows 5
-set array_columns 8
+# MIM unit side, unit counts and the array of units inside its dummy ring
+set unit_side 11.97
+set c_c2_units 5
+set c_l2_units 44
+set array_rows 7
+set array_columns 7
 
 # routing grid
 set track_pitch 0.8
@@ -450,8 +450,10 @@ set plate_right [expr {$unit_side / 2.0 - 0.925}]
 set contact_left [expr {$unit_side / 2.0 + 0.43}]
 set contact_right [expr {$unit_side / 2.0 + 0.91}]
 
-set c_c2_places {{1 2} {3 5} {1 5} {3 2}}
-if {[llength $c_c2_places] != $c_c2_units || $array_rows * $array_columns - $c_c2_units != $c_l2_units} {
+set c_c2_places {{3 3} {2 2} {4 4} {2 4} {4 2}}
+set inner_dummies {}
+if {[llength $c_c2_places] != $c_c2_units
+        || $array_rows * $array_columns - $c_c2_units - [llength $inner_dummies] != $c_l2_units} {
     error "the array does not hold $c_c2_units and $c_l2_units units"
 }
 set c2_columns {}
@@ -473,7 +475,8 @@ for {set row 0} {$row < $rows} {incr row} {
         place $unit_cell $x $y
         set active_row [expr {$row - 1}]
         set active_column [expr {$column - 1}]
-        set inside [expr {$active_row >= 0 && $active_row < $array_rows && $active_column >= 0 && $active_column < $array_columns}]
+        set inside [expr {$active_row >= 0 && $active_row < $array_rows && $active_column >= 0 && $active_column < $array_columns
+            && [list $active_row $active_column] ni $inner_dummies}]
         if {!$inside} {
             if {$row == 0 && $column in $c2_columns} {
                 rect metal4 [expr {$x - $pitch_x + $contact_right - 0.1}] [expr {$y - 1.0}] [expr {$x + $plate_left + 0.1}] [expr {$y + 1.0}]
