@@ -318,8 +318,9 @@ box values 0 0 0 0
 # INT2 and its copies sit in a row above the shared tracks, DIF2 and its
 # copies below, turned upside down so that their pins face the tracks. Each
 # OTA has its pins at its left end, next to its copies. The copies onto the
-# A and I nodes come first, next to the joiners, because every femtofarad
-# there costs gain at 8 MHz.
+# A and I nodes come first and in the same order in both rows, so that each
+# such node is one short line, because every femtofarad there costs gain at
+# 8 MHz.
 set row_above {
     {xint2_i1 ota_output       {vdd vdd vss vss out i1 gp int2_gp1 gn int2_gn2 vbpc vbpc vbnc vbnc}}
     {xint2_a1 ota_output       {vdd vdd vss vss out a1 gp int2_gp1 gn int2_gn2 vbpc vbpc vbnc vbnc}}
@@ -342,14 +343,17 @@ set ports {vdd vss i2 a2 c2 i1 a1 i3 a3 vcm vbn vbp vbpc vbnc run test_en}
 
 # Signal tracks alternate with supply and bias tracks, which shield them.
 set track_order {
-    vdd c2 vss a2 vbn i2 vbp i1 vbpc a1 vbnc i3 vcm a3 run
+    vdd c2 vss a2 vbn i2 vbp vbpc vbnc vcm run
     int2_gn1 int2_gn2 int2_gp1 int2_gp2 test_en dif2_gn1 dif2_gn2 dif2_gp1 dif2_gp2
 }
 set channel_pitch 0.8
 set shared_width 0.2
 
 # Each row has a channel of its own, so that pins from above and below never
-# meet on metal3. Joiners at the left end tie a net's two tracks.
+# meet on metal3. Joiners at the left end tie a net's two tracks. The A and I
+# nodes have no tracks: their two copies sit one above the other, and one
+# metal3 line joins their pins straight across both channels.
+set direct_nets {i1 a1 i3 a3}
 proc row_nets {entries {more {}}} {
     global pins track_order
     set used $more
@@ -390,9 +394,10 @@ set channel_bottom [expr {$y + $channel_pitch}]
 
 # both rows and their pins
 array set track_end {}
+array set direct_pins {}
 array set track_start {}
 proc place_row {entries x y_origin flip track} {
-    global outline pins m3_width track_end track_start
+    global outline pins m3_width track_end track_start direct_nets direct_pins
     upvar $track track_y
     set extent $x
     foreach entry $entries {
@@ -404,6 +409,10 @@ proc place_row {entries x y_origin flip track} {
             set net [dict get $map $pin]
             set y_pin [expr {$flip ? $y_origin - $lower : $y_origin + $lower}]
             set x_net [expr {$x + $x_pin}]
+            if {$net in $direct_nets} {
+                lappend direct_pins($net) [list $x_net $y_pin]
+                continue
+            }
             rect metal3 [expr {$x_net - $m3_width / 2}] $y_pin [expr {$x_net + $m3_width / 2}] $track_y($net)
             square via2 $x_net $track_y($net) 0.4
             set key $track,$net
@@ -542,7 +551,7 @@ foreach net {c2 i2 vss} {
 # joiners, then each track from the left end to its last pin
 set joiner_x [expr {$spine_i2 - 1.2}]
 set joined {}
-foreach net [concat {i1 a1 i3 a3} $above_nets] {
+foreach net $above_nets {
     if {$net ni $below_nets || $net in $joined} {continue}
     lappend joined $net
     set joiner($net) $joiner_x
@@ -564,9 +573,29 @@ foreach {track nets} [list above_y $above_nets below_y $below_nets] {
     }
 }
 
-# port labels on the left end of their tracks
+# A- and I-node lines
+foreach net $direct_nets {
+    lassign $direct_pins($net) upper lower
+    lassign $upper x_upper y_upper
+    lassign $lower x_lower y_lower
+    if {abs($x_upper - $x_lower) > 0.001} {
+        error "the two copies onto $net are not one above the other"
+    }
+    rect metal3 [expr {$x_upper - $m3_width / 2}] $y_upper [expr {$x_upper + $m3_width / 2}] $y_lower
+}
+
+# port labels on the left end of their tracks, or on the middle of a line
 set index 1
 foreach net $ports {
+    if {$net in $direct_nets} {
+        lassign [lindex $direct_pins($net) 0] x y_upper
+        set y [expr {($y_upper + [lindex $direct_pins($net) 1 1]) / 2.0}]
+        box values [snapped [expr {$x - 0.1}]]um [snapped [expr {$y - 0.1}]]um [snapped [expr {$x + 0.1}]]um [snapped [expr {$y + 0.1}]]um
+        label $net FreeSans 0.2 0 0 0 c metal3
+        port make $index
+        incr index
+        continue
+    }
     set track [expr {$net in $above_nets ? "above_y" : "below_y"}]
     set y [set ${track}($net)]
     set x $label_x($track,$net)
