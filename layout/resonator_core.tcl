@@ -18,7 +18,7 @@ set sizes {
 }
 
 # MIM unit side, unit counts and the array of units inside its dummy ring
-set unit_side 11.97
+set unit_side 11.99
 set c_c2_units 5
 set c_l2_units 44
 set array_rows 7
@@ -264,6 +264,13 @@ proc row_cell {cell devices ports} {
 
 # subcells
 row_cell ota_core {
+    {pair         {vss vss vss vss} 2}
+    {pair         {f1 inp tail vss} 2}
+    {pair         {f2 inn tail vss} 2}
+    {pair         {f2 inn tail vss} 2}
+    {pair         {f1 inp tail vss} 2}
+    {pair         {vss vss vss vss} 2}
+    {tail         {tail vbn vss vss}}
     {p_cascode    {gp1 vbpc y1 vdd}}
     {p_source     {y1 gp1 vdd vdd}}
     {fold_cascode {gn1 vbpc f1 vdd}}
@@ -280,13 +287,6 @@ row_cell ota_core {
     {n_cascode    {gn2 vbnc d2 vss}}
     {n_mirror     {x2 gn2 vss vss}}
     {n_cascode    {gp2 vbnc x2 vss}}
-    {pair         {vss vss vss vss} 2}
-    {pair         {f1 inp tail vss} 2}
-    {pair         {f2 inn tail vss} 2}
-    {pair         {f2 inn tail vss} 2}
-    {pair         {f1 inp tail vss} 2}
-    {pair         {vss vss vss vss} 2}
-    {tail         {tail vbn vss vss}}
     {degeneration {vdd sp1 vss}}
     {degeneration {vdd sp2 vss}}
 } {vdd vss inp inn vbn vbp vbpc vbnc gn1 gn2 gp1 gp2}

@@ -175,12 +175,12 @@ C {lab_pin.sym} 700 1310 0 0 {name=l115 lab=test_en}
 C {lab_pin.sym} 700 1330 0 0 {name=l116 lab=run}
 T {test copy, on with test_en} 870 1220 0 0 0.18 0.18 {}
 
-T {resonator capacitors, one 11.97 um unit in a common-centroid array} 1300 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -250 0 0 {name=CL2 model=cap_mim_m3_1 W=11.97 L=11.97 MF=44 spiceprefix=X}
+T {resonator capacitors, one 11.99 um unit in a common-centroid array} 1300 -420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -250 0 0 {name=CL2 model=cap_mim_m3_1 W=11.99 L=11.99 MF=44 spiceprefix=X}
 C {lab_pin.sym} 1400 -280 0 1 {name=l117 lab=i2}
 C {lab_pin.sym} 1400 -220 0 1 {name=l118 lab=vss}
-T {C_L2, 44 units of 296 fF. The drawn array adds 0.89 pF of fringe and wiring, for 13.90 pF in all.} 1430 -260 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -50 0 0 {name=CC2 model=cap_mim_m3_1 W=11.97 L=11.97 MF=5 spiceprefix=X}
+T {C_L2, 44 units of 297 fF. The drawn array adds 0.88 pF of fringe and wiring, for 13.93 pF in all.} 1430 -260 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -50 0 0 {name=CC2 model=cap_mim_m3_1 W=11.99 L=11.99 MF=5 spiceprefix=X}
 C {lab_pin.sym} 1400 -80 0 1 {name=l119 lab=c2}
 C {lab_pin.sym} 1400 -20 0 1 {name=l120 lab=vss}
-T {C_C2, 5 units. With 0.22 pF of fringe and wiring it is 1.69 pF, so the ratio holds within 0.2 %.} 1430 -60 0 0 0.18 0.18 {}
+T {C_C2, 5 units. With 0.21 pF of fringe and wiring it is 1.69 pF, and the ratio holds within 0.4 %.} 1430 -60 0 0 0.18 0.18 {}
