@@ -1,0 +1,51 @@
+# Resonator core layout
+
+resonator_core holds INT2 and DIF2 of the middle resonator with all thirteen output copies, C_L2 and C_C2. RES2, the A2 damper and the test cells stay in `netlist/resonator.spice`, which instantiates the core. The LVS source is `xschem/resonator_core.sch`, and `layout/resonator_core.tcl` draws the layout in Magic from the kit's device generators with explicit wires. `make layout` writes `build/layout/resonator_core.gds` and redraws `doc/plots/resonator_core.png`.
+
+![resonator_core](../doc/plots/resonator_core.png)
+
+## Floorplan
+
+The script draws three row cells once: the OTA core (`ota_core`), a plain output copy (`ota_output`) and a gated copy (`ota_output_gated`). Each is a single row of devices, every one with its own guard ring, and the PMOS of a row share one n-well. Gates leave the row upwards and sources, drains and rings downwards, on metal1 stubs, to a channel of metal2 tracks on each side. A net that has terminals in both channels, and every port of the cell, gets a vertical metal3 line. The ports leave through the lower edge of the cell.
+
+INT2 and its five copies form the upper row of the block. DIF2 and its eight copies form the lower row, mirrored so that its pins face up. Two channels of shared tracks lie between the rows, one for each row, and short metal3 joiners at the left end tie a net's two tracks. The copies onto i1, a1, i3 and a3 sit at the left end of both rows in the same order, so each of these nodes is one straight metal3 line from the upper copy to the lower one, with no tracks at all. The A and I nodes set the ladder's gain at 8 MHz, so they are kept as light as the rows allow. In each OTA the input pair and the tail are at the end next to the pins, and the pair is drawn as A B B A halves of W=1 between two dummies tied to vss.
+
+Every size comes from the table at the top of the script. LVS compares each device with the OTA schematics, so a resize of the OTA fails LVS until the table follows it.
+
+## Capacitor array
+
+C_L2 and C_C2 are 44 and 5 units of 11.99 um in a 7 by 7 array with a ring of dummies, 81 units in all. C_C2 takes the centre and the four diagonal neighbours of the centre, so both capacitors share the centroid. Each column has a metal4 track for i2 in the gap to the left of its plates, which runs down to a bar below the array, and one for c2 between the plates and the bottom-plate contacts, which runs up to a bar above it. A dummy's top plate is strapped to a bottom-plate contact beside it. One metal3 sheet joins all bottom plates to vss.
+
+The unit and the counts are set by the extracted totals, not by the device values. Magic finds about 1.1 fF per um of plate side between the top and bottom plates on top of the kit's model, and the tracks and bars add a part that does not grow with the unit count (see `doc/failures/mim_fringe_extracted.md`). A `--schematic` simulation therefore sees C_C2 12 % and C_L2 6 % smaller than the drawn core.
+
+| capacitor | units | device | fringe and wiring | extracted | wanted |
+|---|---|---|---|---|---|
+| C_L2 (i2) | 44 | 13.05 pF | 0.88 pF | 13.93 pF | 13.90 pF |
+| C_C2 (c2) | 5 | 1.483 pF | 0.205 pF | 1.688 pF | 1.691 pF |
+
+## Results
+
+The drawn checks come from `signoff run signoff/resonator.toml --only lock,drc,lvs,pex,lef,faults -j 1 --out build/sim/resonator_drawn`. The capacitances are sums over the extracted netlist of that run (build/sim/resonator_drawn/netlists/resonator_core.spice), each with everything it couples to.
+
+| check or figure | result |
+|---|---|
+| DRC, Magic and KLayout | no violation |
+| LVS | 108 devices and 16 ports match |
+| area | 50437 um² (232 by 218 um) |
+| wiring capacitance (pex) | 2131 fF |
+| a2 | 21.5 fF |
+| c2, besides C_C2 | 205 fF, of which about 65 fF is the fringe of its five units |
+| i1, a1, i3, a3 | 15.8 to 15.9 fF each |
+| mirror gates (gn1, gn2, gp1, gp2 of both OTAs) | 47 to 72 fF each |
+| planted fault c2_unit_open | caught by LVS |
+
+The channel runs on the extracted core once resonator_core has its layout key in `signoff/sylna.toml`. The notch bench was run at tt, 27 C and 1.8 V with `signoff sim signoff/sylna.toml notch --corner tt --at temp=27 --at vdd=1.8 --samples 0`, and the ladder's step response with `signoff sim signoff/sylna.toml ladder_stb --corner tt --samples 0`.
+
+| figure at tt | schematic, before the core was split out (build/sim/layout_notch_before) | extracted core (build/sim/layout_notch_extracted6) |
+|---|---|---|
+| attenuation at 2.0 MHz | 53.89 dB | 53.92 dB |
+| notch frequency | 2.019 MHz (trim code 259) | 1.998 MHz (trim code 263) |
+| gain at 0.5 MHz | -0.04 dB | -0.01 dB |
+| gain at 8 MHz | -0.78 dB | -1.03 dB |
+
+The gain at 8 MHz misses its 1 dB limit at tt by 0.03 dB on the extracted core (`doc/failures/extracted_8mhz_gain.md`), on top of the corners where the schematic already missed it. The test-mode row of `signoff/resonator.toml` needs the `resonator` mode of `benches/trimmed.py`, which does not exist yet, so that row fails until it is added.
