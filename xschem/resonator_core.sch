@@ -39,6 +39,7 @@ C {lab_pin.sym} 100 -170 0 0 {name=l11 lab=int2_gp1}
 C {lab_pin.sym} 100 -150 0 0 {name=l12 lab=int2_gp2}
 T {unit gm, the lossless integrator of i2} 270 -250 0 0 0.18 0.18 {}
 
+T {unit copies, one per signal-flow branch, so each coefficient is 1} 270 -20 0 0 0.18 0.18 {}
 C {ota_output.sym} 200 50 0 0 {name=xint2_i1}
 C {lab_pin.sym} 100 -70 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 100 -50 0 0 {name=l14 lab=vss}
@@ -127,6 +128,7 @@ C {lab_pin.sym} 700 310 0 0 {name=l78 lab=run}
 C {lab_pin.sym} 700 330 0 0 {name=l79 lab=test_en}
 T {normal-mode copy, parked in test mode} 870 220 0 0 0.18 0.18 {}
 
+T {unit copies, one per signal-flow branch, so each coefficient is 1} 870 420 0 0 0.18 0.18 {}
 C {ota_output.sym} 800 490 0 0 {name=xdif2_i1}
 C {lab_pin.sym} 700 370 0 0 {name=l80 lab=vdd}
 C {lab_pin.sym} 700 390 0 0 {name=l81 lab=vss}
