@@ -48,4 +48,6 @@ The channel runs on the extracted core once resonator_core has its layout key in
 | gain at 0.5 MHz | -0.04 dB | -0.01 dB |
 | gain at 8 MHz | -0.78 dB | -1.03 dB |
 
+On the extracted core the ladder settles to 0.0046 mV of ripple 20 to 25 us after a step (build/sim/layout_ladder_stb2, 0.005 mV on the schematic in the project README), and the test-mode oscillator lies 2.43 % from the notch, with its amplitude within 0.83 % of final at 20 us and the code within 0.40 counts (`signoff sim signoff/sylna.toml testmode --corner tt --at temp=27 --at vdd=1.8 --samples 0`, build/sim/layout_testmode). The schematic gave 1.7 % for the test-mode offset, which is the figure the trim target in `sylna/bench.py` was characterised from.
+
 The gain at 8 MHz misses its 1 dB limit at tt by 0.03 dB on the extracted core (`doc/failures/extracted_8mhz_gain.md`), on top of the corners where the schematic already missed it. The test-mode row of `signoff/resonator.toml` needs the `resonator` mode of `benches/trimmed.py`, which does not exist yet, so that row fails until it is added.
