@@ -130,8 +130,9 @@ proc device_shape {role split nets} {
 # One row of devices between two channels of metal2 tracks. Metal1 stubs
 # bring every terminal to its net's track, and metal3 joins a net's two
 # channels. Each port leaves on metal3 through the cell's lower edge, and its
-# pin point is kept in pins($cell).
-proc row_cell {cell devices ports} {
+# pin point is kept in pins($cell). A quiet net gets the outermost track below
+# the row and a free slot on each side of its metal3.
+proc row_cell {cell devices ports {quiet {}}} {
     global track_pitch track_width slot_pitch m3_width pins outline
     load $cell -silent
     box values 0 0 0 0
@@ -186,6 +187,12 @@ proc row_cell {cell devices ports} {
             lappend below $net
         }
     }
+    foreach net $quiet {
+        set index [lsearch -exact $below $net]
+        if {$index >= 0} {
+            set below [concat [lreplace $below $index $index] [list $net]]
+        }
+    }
     set first_above [expr {$tallest + 1.0}]
     set first_below [expr {-$tallest - 1.0}]
     array set track_y {}
@@ -231,8 +238,10 @@ proc row_cell {cell devices ports} {
         if {[llength $levels] == 0} {
             error "$cell: port $net has no terminal"
         }
+        if {$net in $quiet} {incr slot}
         set x [expr {0.6 + $slot * $slot_pitch}]
         incr slot
+        if {$net in $quiet} {incr slot}
         set high [tcl::mathfunc::max {*}$levels]
         set low [expr {$is_port ? $lower_edge : [tcl::mathfunc::min {*}$levels]}]
         rect metal3 [expr {$x - $m3_width / 2}] [expr {$high + 0.2}] [expr {$x + $m3_width / 2}] $low
@@ -296,7 +305,7 @@ row_cell ota_output {
     {p_cascode {out vbpc s1 vdd}}
     {n_cascode {out vbnc s2 vss}}
     {n_mirror  {s2 gn vss vss}}
-} {vdd vss out gp gn vbpc vbnc}
+} {vdd vss out gp gn vbpc vbnc} {out}
 
 row_cell ota_output_gated {
     {p_switch  {gps en vdd vdd}}
@@ -307,7 +316,7 @@ row_cell ota_output_gated {
     {n_switch  {gp en gps vss}}
     {n_switch  {gn en gns vss}}
     {n_switch  {gns enb vss vss}}
-} {vdd vss out gp gn vbpc vbnc en enb}
+} {vdd vss out gp gn vbpc vbnc en enb} {out}
 
 set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side]
 
