@@ -8,7 +8,7 @@ resonator_core holds INT2 and DIF2 of the middle resonator with all thirteen out
 
 The script draws three row cells once: the OTA core (`ota_core`), a plain output copy (`ota_output`) and a gated copy (`ota_output_gated`). Each is a single row of devices, every one with its own guard ring, and the PMOS of a row share one n-well. Gates leave the row upwards and sources, drains and rings downwards, on metal1 stubs, to a channel of metal2 tracks on each side. A net that has terminals in both channels, and every port of the cell, gets a vertical metal3 line. The ports leave through the lower edge of the cell.
 
-INT2 and its five copies form the upper row of the block. DIF2 and its eight copies form the lower row, mirrored so that its pins face up. Two channels of shared tracks lie between the rows, one for each row, and short metal3 joiners at the left end tie a net's two tracks. The copies onto i1, a1, i3 and a3 sit at the left end of both rows in the same order, so each of these nodes is one straight metal3 line from the upper copy to the lower one, with no tracks at all. The A and I nodes set the ladder's gain at 8 MHz, so they are kept as light as the rows allow. In each OTA the input pair and the tail are at the end next to the pins, and the pair is drawn as A B B A halves of W=1 between two dummies tied to vss.
+INT2 and its five copies form the upper row of the block. DIF2 and its eight copies form the lower row, mirrored so that its pins face up. Two channels of shared tracks lie between the rows, one for each row, and short metal3 joiners at the left end tie a net's two tracks. The copies onto i1, a1, i3 and a3 sit at the left end of both rows in the same order, so each of these nodes is one straight metal3 line from the upper copy to the lower one, with no tracks at all. Inside a copy the output takes the outermost track, and its metal3 has a free slot on each side. The A and I nodes set the ladder's gain at 8 MHz, so they are kept as light as the rows allow. In each OTA the input pair and the tail are at the end next to the pins, and the pair is drawn as A B B A halves of W=1 between two dummies tied to vss.
 
 Every size comes from the table at the top of the script. LVS compares each device with the OTA schematics, so a resize of the OTA fails LVS until the table follows it.
 
@@ -32,22 +32,22 @@ The drawn checks come from `signoff run signoff/resonator.toml --only lock,drc,l
 | DRC, Magic and KLayout | no violation |
 | LVS | 108 devices and 16 ports match |
 | area | 50437 um² (232 by 218 um) |
-| wiring capacitance (pex) | 2131 fF |
-| a2 | 21.5 fF |
+| wiring capacitance (pex) | 2121 fF |
+| a2 | 21.3 fF |
 | c2, besides C_C2 | 205 fF, of which about 65 fF is the fringe of its five units |
-| i1, a1, i3, a3 | 15.8 to 15.9 fF each |
-| mirror gates (gn1, gn2, gp1, gp2 of both OTAs) | 47 to 72 fF each |
+| i1, a1, i3, a3 | 13.3 to 13.4 fF each |
+| mirror gates (gn1, gn2, gp1, gp2 of both OTAs) | 46 to 72 fF each |
 | planted fault c2_unit_open | caught by LVS |
 
 The channel runs on the extracted core once resonator_core has its layout key in `signoff/sylna.toml`. The notch bench was run at tt, 27 C and 1.8 V with `signoff sim signoff/sylna.toml notch --corner tt --at temp=27 --at vdd=1.8 --samples 0`, and the ladder's step response with `signoff sim signoff/sylna.toml ladder_stb --corner tt --samples 0`.
 
-| figure at tt | schematic, before the core was split out (build/sim/layout_notch_before) | extracted core (build/sim/layout_notch_extracted6) |
+| figure at tt | schematic, before the core was split out (build/sim/layout_notch_before) | extracted core (build/sim/layout_notch_extracted7) |
 |---|---|---|
-| attenuation at 2.0 MHz | 53.89 dB | 53.92 dB |
-| notch frequency | 2.019 MHz (trim code 259) | 1.998 MHz (trim code 263) |
+| attenuation at 2.0 MHz | 53.89 dB | 53.93 dB |
+| notch frequency | 2.019 MHz (trim code 259) | 1.999 MHz (trim code 263) |
 | gain at 0.5 MHz | -0.04 dB | -0.01 dB |
-| gain at 8 MHz | -0.78 dB | -1.03 dB |
+| gain at 8 MHz | -0.78 dB | -1.02 dB |
 
-On the extracted core the ladder settles to 0.0046 mV of ripple 20 to 25 us after a step (build/sim/layout_ladder_stb2, 0.005 mV on the schematic in the project README), and the test-mode oscillator lies 2.43 % from the notch, with its amplitude within 0.83 % of final at 20 us and the code within 0.40 counts (`signoff sim signoff/sylna.toml testmode --corner tt --at temp=27 --at vdd=1.8 --samples 0`, build/sim/layout_testmode). The schematic gave 1.7 % for the test-mode offset, which is the figure the trim target in `sylna/bench.py` was characterised from.
+On the extracted core the ladder settles to 0.0046 mV of ripple 20 to 25 us after a step (build/sim/layout_ladder_stb3, 0.005 mV on the schematic in the project README), and the test-mode oscillator lies 2.54 % from the notch, with its amplitude within 0.81 % of final at 20 us and the code within 0.10 counts (`signoff sim signoff/sylna.toml testmode --corner tt --at temp=27 --at vdd=1.8 --samples 0`, build/sim/layout_testmode2). The schematic gave 1.7 % for the test-mode offset, which is the figure the trim target in `sylna/bench.py` was characterised from.
 
-The gain at 8 MHz misses its 1 dB limit at tt by 0.03 dB on the extracted core (`doc/failures/extracted_8mhz_gain.md`), on top of the corners where the schematic already missed it. The test-mode row of `signoff/resonator.toml` needs the `resonator` mode of `benches/trimmed.py`, which does not exist yet, so that row fails until it is added.
+The gain at 8 MHz misses its 1 dB limit at tt by 0.02 dB on the extracted core (`doc/failures/extracted_8mhz_gain.md`), on top of the corners where the schematic already missed it. The test-mode row of `signoff/resonator.toml` needs the `resonator` mode of `benches/trimmed.py`, which does not exist yet, so that row fails until it is added.
