@@ -4,6 +4,18 @@ SYLNA is one baseband channel of a sub-GHz SKY130 low-IF receiver. It takes the 
 
 All figures here come from schematic simulations with junction areas and estimated wire loads. The README's results table names the run behind each one.
 
+## Source and operating conditions
+
+| item | value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| mixer source | Norton current with 20 kOhm and 2 pF in parallel |
+| coupling into iin | 10 nF, a high-pass corner near 0.8 kHz with the mixer's 20 kOhm |
+| clocks and test_en | through 50 Ohm with 1 ns edges |
+
+Every gain, attenuation and input-referred noise figure is taken from the mixer's Norton current, as the receiver sees it, and not from the current that reaches iin. The coupling corner lies far below the 100 kHz reference, so it leaves the passband alone. The THD figure is for a tone of 3 uA peak at iin.
+
 ## Pins
 
 | pin | direction | function |
@@ -23,7 +35,7 @@ All figures here come from schematic simulations with junction areas and estimat
 | block | cell | what it does |
 |---|---|---|
 | bias | `bias` | constant-gm beta multiplier (res_high_po, K=4, W=4 L=4 replica of the pair's W/L), start-up, Vgs-referenced vcm, a PTAT/R current for the test cells |
-| trim | `trim` | binary-weighted mirror, tail = Iu (8 + code), Iu = I_ref/14, the input stage's and TIA's tails switched off in test mode |
+| trim | `trim` | binary-weighted mirror, tail = Iu (2.5 + code), Iu = 2 I_ref/17, the input stage's and TIA's tails switched off in test mode |
 | OTA bias lines | `ota_bias` | vbn, vbp, the cascode gates vbpc and vbnc, and gated copies for sections 1 and 3 |
 | OTA | `ota`, `ota_output`, `ota_output_gated` | NMOS pair W=2 L=2 at 10.5 uA a side, PMOS fold sources, cascoded fold diodes and cross branches, cascoded copies |
 | test cells | `c2_test` | gated res_high_po loss G_T = 15 uS and a weak-inversion negative-gm cell on c2 |
@@ -42,7 +54,7 @@ The counter waits 640 clk32 cycles after each rise of test_en, then counts clk32
 The part is trimmed once, at 27 C and 1.8 V:
 
 1. Set trim = 6 with test_en low, raise test_en, wait for done and read the code. Take test_en low again.
-2. Predict the trim from f proportional to (8 + trim)^0.5 and the target code, then read that trim and its neighbour toward the target, each with its own rise of test_en.
+2. Predict the trim from f proportional to (2.5 + trim)^0.4 and the target code, then read that trim and its neighbour toward the target, each with its own rise of test_en.
 3. Keep the trim whose code is nearest the target. A code of 1023 rejects the part.
 
 The target is 256 corrected by the characterised offset between the oscillator and the notch, 256 / (1 + offset). The offset is `OSCILLATOR_OFFSET_PCT` in `sylna/bench.py`, the same value that every trimmed bench uses.
