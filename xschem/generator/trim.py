@@ -21,22 +21,21 @@ def build(path):
         s.p(f"MUO{k}", f"go{k}", f"trim{k}", "vdd", "vdd", 1, 0.5,
             note="else holds the line at vdd" if k == 0 else f"bit {k}, same as MUO0")
 
-    s.group("t_in and t_tia gate lines", 1800, 0)
-    s.n("MSI", "gi", "tnb", "vp", "vss", 1, 0.5, note="fixed part, off in test mode")
-    s.p("MUI", "gi", "tnb", "vdd", "vdd", 1, 0.5, note="holds the fixed part off")
-    for k in range(4):
-        s.n(f"MSI{k}a", f"gi{k}", f"trim{k}", f"si{k}", "vss", 1, 0.5,
-            note="series pair passes vp for the bit and not test_en" if k == 0 else f"bit {k}, same as MSI0a")
-        s.n(f"MSI{k}b", f"si{k}", "tnb", "vp", "vss", 1, 0.5, note="same as MSI0a")
-        s.p(f"MUI{k}a", f"gi{k}", f"trim{k}", "vdd", "vdd", 1, 0.5,
-            note="parallel pull-ups, NAND to vp" if k == 0 else f"bit {k}, same as MUI0a")
-        s.p(f"MUI{k}b", f"gi{k}", "tnb", "vdd", "vdd", 1, 0.5, note="same as MUI0a")
+    s.group("t_in and t_tia gate line", 1800, 0)
+    s.n("MSI", "gi", "tnb", "vp", "vss", 1, 0.5, note="passes vp, off in test mode")
+    s.p("MUI", "gi", "tnb", "vdd", "vdd", 1, 0.5, note="holds the line at vdd in test mode")
 
-    for col, (out, fixed, bits) in enumerate([("t_ota", "vp", "go"), ("t_in", "gi", "gi"), ("t_tia", "gi", "gi")]):
+    s.group("t_ota mirror", 2700, 0)
+    s.p("MF0", "t_ota", "vp", "vdd", "vdd", 10, 2, nf=5, note="fixed part, 2.5 Iu in W=2 L=2 fingers, sized from f ~ tail^0.4")
+    for k in range(4):
+        s.p(f"MB0{k}", "t_ota", f"go{k}", "vdd", "vdd", 4 << k, 2, nf=2 << k, note=f"bit {k}, {1 << k} Iu")
+    s.wire("CW2", "t_ota", "5f")
+
+    # The input stage and the TIA keep I_ref whatever the code, because at
+    # code 0 the trimmed 2.5 Iu leaves the TIA with 26 degrees of margin.
+    for col, out in enumerate(("t_in", "t_tia"), start=1):
         s.group(f"{out} mirror", 2700 + 900 * col, 0)
-        s.p(f"MF{col}", out, fixed, "vdd", "vdd", 10, 2, nf=5, note="fixed part, 2.5 Iu in W=2 L=2 fingers, sized from f ~ tail^0.4")
-        for k in range(4):
-            s.p(f"MB{col}{k}", out, f"{bits}{k}", "vdd", "vdd", 4 << k, 2, nf=2 << k, note=f"bit {k}, {1 << k} Iu")
+        s.p(f"MF{col}", out, "gi", "vdd", "vdd", 34, 2, nf=17, note="I_ref, 17 W=2 L=2 fingers as MPD")
         s.wire(f"CW{2 + col}", out, "5f")
     s.write(path)
 if __name__ == "__main__":
