@@ -42,6 +42,7 @@ review: all
 	signoff sim $(CONFIG) ota_dc --corner ss_cold --schematic --at code=15
 	signoff sim $(CONFIG) ota_dc --corner ff_hot --schematic --at code=0
 	signoff sim $(CONFIG) ota_noise --corner tt --schematic
+	signoff sim $(CONFIG) noise_budget --corner tt
 	signoff sim $(CONFIG) sampler --corner ss_cold
 
 clean:
