@@ -28,8 +28,8 @@ xdif2_a3 vdd vss a3 dif2_gp2 dif2_gn1 vbpc vbnc ota_output
 xdif2_i2 vdd vss i2 dif2_gp2 dif2_gn1 vbpc vbnc test_en run ota_output_gated
 
 * resonator capacitors, scaled as in the sections
-xcl2 i2 vss sky130_fd_pr__cap_mim_m3_1 W=83.18 L=83.18 MF=1 m=1
-xcc2 c2 vss sky130_fd_pr__cap_mim_m3_1 W=28.89 L=28.89 MF=1 m=1
+xcl2 i2 vss sky130_fd_pr__cap_mim_m3_1 W=83.13 L=83.13 MF=1 m=1
+xcc2 c2 vss sky130_fd_pr__cap_mim_m3_1 W=28.88 L=28.88 MF=1 m=1
 
 * A-node damper
 xrd2 a2 ad2 vss sky130_fd_pr__res_high_po W=0.35 L=17.2 mult=1 m=1
