@@ -62,6 +62,7 @@ review: all
 	signoff sim $(CONFIG) ota_dc --corner ss_cold --schematic --out $(BUILD)/sim/ota_dc
 	signoff sim $(CONFIG) ota_dc --corner ff_hot --schematic --out $(BUILD)/sim/ota_dc_ff
 	signoff sim $(CONFIG) ota_noise --corner tt --schematic
+	signoff sim $(CONFIG) noise_budget --corner tt
 	signoff sim $(CONFIG) sampler --corner ss_cold
 	signoff sim $(CONFIG) trim_sweep --corner ss_cold --schematic --out $(BUILD)/sim/trim_sweep
 
