@@ -74,19 +74,19 @@ C {lab_pin.sym} 1220 -230 0 1 {name=l33 lab=gn2}
 C {lab_pin.sym} 1220 -260 0 1 {name=l34 lab=vdd}
 
 T {fold diodes, low-voltage cascoded} 740 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M8 L=0.25 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=M8 L=0.25 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 1 {name=l35 lab=gn1}
 C {lab_pin.sym} 780 -100 0 0 {name=l36 lab=vbnc}
 C {lab_pin.sym} 820 -70 0 1 {name=l37 lab=d1}
 C {lab_pin.sym} 820 -100 0 1 {name=l38 lab=vss}
-T {cascode, same as every copy's. W=2 leaves room under it for the mirror degeneration} 840 -90 0 0 0.18 0.18 {}
+T {cascode, same as every copy's} 840 -90 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M9 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l39 lab=d1}
 C {lab_pin.sym} 780 0 0 0 {name=l40 lab=gn1}
 C {lab_pin.sym} 820 30 0 1 {name=l41 lab=e1}
 C {lab_pin.sym} 820 0 0 1 {name=l42 lab=vss}
 T {small gate keeps the mirror pole high with six copies} 840 10 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M10 L=0.25 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M10 L=0.25 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -130 0 1 {name=l43 lab=gn2}
 C {lab_pin.sym} 1180 -100 0 0 {name=l44 lab=vbnc}
 C {lab_pin.sym} 1220 -70 0 1 {name=l45 lab=d2}
@@ -98,12 +98,12 @@ C {lab_pin.sym} 1220 30 0 1 {name=l49 lab=e2}
 C {lab_pin.sym} 1220 0 0 1 {name=l50 lab=vss}
 
 T {cross branches} 1540 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -260 0 0 {name=M12 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -260 0 0 {name=M12 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -290 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1580 -260 0 0 {name=l52 lab=gp1}
 C {lab_pin.sym} 1620 -230 0 1 {name=l53 lab=y1}
 C {lab_pin.sym} 1620 -260 0 1 {name=l54 lab=vdd}
-T {PMOS diode, same size as every PMOS copy. W=2 halves its thermal noise against W=4 and lightens gp} 1640 -250 0 0 0.18 0.18 {}
+T {PMOS diode, same size as every PMOS copy} 1640 -250 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -180 0 0 {name=M18 L=0.25 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -210 0 1 {name=l87 lab=y1}
 C {lab_pin.sym} 1580 -180 0 0 {name=l88 lab=vbpc}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 2020 -210 0 1 {name=l91 lab=y2}
 C {lab_pin.sym} 1980 -180 0 0 {name=l92 lab=vbpc}
 C {lab_pin.sym} 2020 -150 0 1 {name=l93 lab=gp2}
 C {lab_pin.sym} 2020 -180 0 1 {name=l94 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M13 L=0.25 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M13 L=0.25 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=l55 lab=gp1}
 C {lab_pin.sym} 1580 -100 0 0 {name=l56 lab=vbnc}
 C {lab_pin.sym} 1620 -70 0 1 {name=l57 lab=x1}
@@ -126,12 +126,12 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l59 lab=x1}
 C {lab_pin.sym} 1580 0 0 0 {name=l60 lab=gn1}
 C {lab_pin.sym} 1620 30 0 1 {name=l61 lab=e3}
 C {lab_pin.sym} 1620 0 0 1 {name=l62 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -260 0 0 {name=M15 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -260 0 0 {name=M15 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -290 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1980 -260 0 0 {name=l64 lab=gp2}
 C {lab_pin.sym} 2020 -230 0 1 {name=l65 lab=y2}
 C {lab_pin.sym} 2020 -260 0 1 {name=l66 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=M16 L=0.25 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -100 0 0 {name=M16 L=0.25 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -130 0 1 {name=l67 lab=gp2}
 C {lab_pin.sym} 1980 -100 0 0 {name=l68 lab=vbnc}
 C {lab_pin.sym} 2020 -70 0 1 {name=l69 lab=x2}
@@ -175,20 +175,20 @@ T {same as M13} 2040 -90 0 0 0.18 0.18 {}
 T {same as M14} 2040 10 0 0 0.18 0.18 {}
 
 T {mirror degeneration} 740 340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 800 420 0 0 {name=R5 W=0.35 L=10.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 420 0 0 {name=R5 W=0.35 L=5.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 390 0 0 {name=l101 lab=e1}
 C {lab_pin.sym} 800 450 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 780 420 0 0 {name=l103 lab=vss}
-T {10k, 53 mV at 5.25 uA, cuts the mirror noise power about threefold. More degeneration slows the mirrors, and the A-node loops then ring} 820 430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 420 0 0 {name=R6 W=0.35 L=10.8 model=res_high_po spiceprefix=X mult=1}
+T {5k, 26 mV at 5.25 uA, cuts the mirror noise power by about 2.4. More degeneration slows the mirrors, and the A-node loops then ring} 820 430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 420 0 0 {name=R6 W=0.35 L=5.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 390 0 0 {name=l104 lab=e2}
 C {lab_pin.sym} 1200 450 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 1180 420 0 0 {name=l106 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 420 0 0 {name=R7 W=0.35 L=10.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 420 0 0 {name=R7 W=0.35 L=5.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 390 0 0 {name=l107 lab=e3}
 C {lab_pin.sym} 1600 450 0 0 {name=l108 lab=vss}
 C {lab_pin.sym} 1580 420 0 0 {name=l109 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 420 0 0 {name=R8 W=0.35 L=10.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 420 0 0 {name=R8 W=0.35 L=5.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 390 0 0 {name=l110 lab=e4}
 C {lab_pin.sym} 2000 450 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1980 420 0 0 {name=l112 lab=vss}

@@ -12,7 +12,7 @@ C {ipin.sym} -300 -110 0 0 {name=p4 lab=gp}
 C {ipin.sym} -300 -80 0 0 {name=p5 lab=gn}
 C {ipin.sym} -300 -50 0 0 {name=p6 lab=vbpc}
 C {ipin.sym} -300 -20 0 0 {name=p7 lab=vbnc}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -160 0 0 {name=l2 lab=gp}
 C {lab_pin.sym} 20 -130 0 1 {name=l3 lab=s1}
@@ -24,7 +24,7 @@ C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=vbpc}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=out}
 C {lab_pin.sym} 20 -60 0 1 {name=l8 lab=vdd}
 T {cascode lifts the output resistance past 300/gm} 40 -50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M3 L=0.25 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M3 L=0.25 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l9 lab=out}
 C {lab_pin.sym} -20 40 0 0 {name=l10 lab=vbnc}
 C {lab_pin.sym} 20 70 0 1 {name=l11 lab=s2}
@@ -36,7 +36,7 @@ C {lab_pin.sym} -20 140 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 20 170 0 1 {name=l15 lab=s3}
 C {lab_pin.sym} 20 140 0 1 {name=l16 lab=vss}
 T {copy of the fold diode, 5.25 uA} 40 150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=R1 W=0.35 L=10.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=R1 W=0.35 L=5.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 210 0 0 {name=l40 lab=s3}
 C {lab_pin.sym} 0 270 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} -20 240 0 0 {name=l42 lab=vss}

@@ -14,7 +14,7 @@ C {ipin.sym} -300 -50 0 0 {name=p6 lab=vbpc}
 C {ipin.sym} -300 -20 0 0 {name=p7 lab=vbnc}
 C {ipin.sym} -300 10 0 0 {name=p8 lab=en}
 C {ipin.sym} -300 40 0 0 {name=p9 lab=enb}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -160 0 0 {name=l2 lab=gps}
 C {lab_pin.sym} 20 -130 0 1 {name=l3 lab=s1}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 -90 0 1 {name=l5 lab=s1}
 C {lab_pin.sym} -20 -60 0 0 {name=l6 lab=vbpc}
 C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=out}
 C {lab_pin.sym} 20 -60 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M3 L=0.25 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=M3 L=0.25 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 10 0 1 {name=l9 lab=out}
 C {lab_pin.sym} -20 40 0 0 {name=l10 lab=vbnc}
 C {lab_pin.sym} 20 70 0 1 {name=l11 lab=s2}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 420 140 0 1 {name=l32 lab=vss}
 T {parks the NMOS copy off} 440 150 0 0 0.18 0.18 {}
 T {cascodes and copies as in ota_output} 40 -50 0 0 0.18 0.18 {}
 T {gate switch for the NMOS copy, minimum size: it carries no DC current} 440 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=R1 W=0.35 L=10.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=R1 W=0.35 L=5.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 210 0 0 {name=l40 lab=s3}
 C {lab_pin.sym} 0 270 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} -20 240 0 0 {name=l42 lab=vss}
