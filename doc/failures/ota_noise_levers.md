@@ -24,7 +24,7 @@ The split of the first cell's 89.4 pA²/Hz is pair 15.0, NMOS mirror devices 70.
 
 The margin column hides where the headroom goes. Every NMOS copy sits under a cascode whose gate is the shared vbnc line, which leaves about 0.2 V across the mirror device at ss_cold. A degeneration drop of I·R comes out of that, so 20k under a W=1 cascode puts the copies in triode. Wider cascodes (a lower Vgs) buy back about 0.1 V, but they add drain capacitance on every A node and fold node.
 
-The phase columns are the real price. Mirror degeneration moves every mirror pole down by about 1 + gm·R, because the gates of the copies are bootstrapped but the drain and overlap capacitances are not. The channel's A-node loops ring near 20 to 80 MHz once an OTA loses more than about 20 degrees at 60 MHz (see ota_noise_attempts.md), so only about 10k of degeneration on the W=1 mirrors fits.
+The phase columns are the real price. Mirror degeneration moves every mirror pole down by about 1 + gm·R, because the gates of the copies are bootstrapped but the drain and overlap capacitances are not. The channel's A-node loops ring near 20 to 80 MHz once an OTA loses more than about 20 degrees at 60 MHz. With 10k on the W=1 mirrors the loops held a 1 uA step but THD rose to 3.3 %, so only 5k fits (see ota_noise_attempts.md).
 
 The pair lever has two more costs. Its gate capacitance sits on the A nodes (RES and DIF have their + input there), and the ladder rang with it even without mirror degeneration. Degeneration also divides the trim's pull on gm by 1 + gm·R, which is about 2.8 here, and the trim is already short of reach at the corners.
 
