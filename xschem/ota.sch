@@ -179,7 +179,7 @@ C {sky130_fd_pr/res_high_po.sym} 800 420 0 0 {name=R5 W=0.35 L=5.38 model=res_hi
 C {lab_pin.sym} 800 390 0 0 {name=l101 lab=e1}
 C {lab_pin.sym} 800 450 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 780 420 0 0 {name=l103 lab=vss}
-T {5k, 26 mV at 5.25 uA, cuts the mirror noise power by about 2.4. More degeneration slows the mirrors, and the A-node loops then ring} 820 430 0 0 0.18 0.18 {}
+T {5k, 26 mV at 5.25 uA, cuts the mirror noise power by about 2.4. More degeneration slows the mirrors, so the A-node loops ring or THD rises} 820 430 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 420 0 0 {name=R6 W=0.35 L=5.38 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 390 0 0 {name=l104 lab=e2}
 C {lab_pin.sym} 1200 450 0 0 {name=l105 lab=vss}

@@ -66,3 +66,4 @@ C {sky130_fd_pr/res_high_po.sym} 0 240 0 0 {name=R1 W=0.35 L=5.38 model=res_high
 C {lab_pin.sym} 0 210 0 0 {name=l40 lab=s3}
 C {lab_pin.sym} 0 270 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} -20 240 0 0 {name=l42 lab=vss}
+T {degenerated as in ota_output} 40 270 0 0 0.18 0.18 {}
