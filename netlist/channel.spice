@@ -9,5 +9,9 @@ xinput vdd vss iin i1 a1 t_in input_stage
 xnotch vdd vss i1 a1 lout c2probe vcm t_ota test_en iptat notch
 xtia vdd vss lout out vcm t_tia tia
 xsampler vdd vss out clk32 hold adc_sampler
-xsquarer vdd vss c2probe vcm test_en isq clk_osc squarer
+xsquarer vdd vss c2probe vcmq test_en isq clk_osc squarer
+
+* squarer VCM filter against its switching kick
+xrvq vcmq vcm vss sky130_fd_pr__res_high_po W=0.35 L=107.7 mult=1 m=1
+xcvq vcmq vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 .ends

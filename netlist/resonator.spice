@@ -36,5 +36,9 @@ xrd2 a2 ad2 vss sky130_fd_pr__res_high_po W=0.35 L=17.2 mult=1 m=1
 xcd2 ad2 vss sky130_fd_pr__cap_mim_m3_1 W=5.6 L=5.6 MF=1 m=1
 
 * loss and negative gm on c2
-xtest vdd vss c2 vcm iptat test_en run c2_test
+xtest vdd vss c2 vcmt iptat test_en run c2_test
+
+* test cell VCM filter, so its pair does not pump VCM under INT2 and RES2 while oscillating
+xrvt vcmt vcm vss sky130_fd_pr__res_high_po W=0.35 L=107.7 mult=1 m=1
+xcvt vcmt vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 .ends

@@ -80,7 +80,8 @@ C {lab_pin.sym} 1320 -40 0 1 {name=l38 lab=vss}
 T {W/L a 28th of the cascode's, so every NMOS mirror device keeps 60 mV over vdsat at ss_cold and trim 0} 1340 -30 0 0 0.18 0.18 {}
 
 T {section gating} -40 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M7 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Wide because it conducts below threshold at ss_cold (0.87 V of gate drive), and vbn_s must follow vbn at 2 MHz or the section tails couple the ladder nodes} 40 150 0 0 0.18 0.18 {}
 C {lab_pin.sym} 20 110 0 1 {name=l39 lab=vbn}
 C {lab_pin.sym} -20 140 0 0 {name=l40 lab=run}
 C {lab_pin.sym} 20 170 0 1 {name=l41 lab=vbn_s}
