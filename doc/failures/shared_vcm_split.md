@@ -36,5 +36,19 @@ A cascode-gated version of ota_output_gated (mirror gates wired straight, the ca
 | testmode | tt | f_error_pct | not rerun | 2.03 (osc 1.9854, notch 2.0266) |
 | notch | tt | atten_2m_db | not rerun | 107.5 |
 | testmode | ff_hot | f_error_pct | not rerun | 5.82 (osc 1.9296, notch 2.0489, trim 2) |
+| notch | ff_hot | f_notch_mhz | not rerun | 2.0489, 1.8965 to 2.1659 at the supply and temperature ends |
 
-The "after" figures come from `signoff sim signoff/sylna.toml BENCH --corner C --schematic --samples 0`. The split is gone, but the deep notch now shows an offset that the shallow floor used to hide: the normal-mode resonance sits above the test-mode oscillator by 2.0 % at tt, 3.7 % at ss_cold and 5.8 % at ff_hot. A development run at ff_hot and code 2 saw the same (before, a shallow notch at 1.97 MHz with 45 dB at 2 MHz and the oscillator at 1.930 MHz; after, 2.05 MHz with 80 dB and 1.928 MHz). This offset is still open. The notch_frequency row also misses at the supply and temperature ends, 2.29 MHz at tt, -40 C and 1.98 V, and 1.705 MHz at ss_cold, 85 C and 1.98 V.
+The "after" figures come from `signoff sim signoff/sylna.toml BENCH --corner C --schematic --samples 0`. The split is gone, but the deep notch now shows an offset that the shallow floor used to hide: the normal-mode resonance sits above the test-mode oscillator by 2.0 % at tt, 3.7 % at ss_cold and 5.8 % at ff_hot. A development run at ff_hot and code 2 saw the same (before, a shallow notch at 1.97 MHz with 45 dB at 2 MHz and the oscillator at 1.930 MHz; after, 2.05 MHz with 80 dB and 1.928 MHz). This offset is still open.
+
+`trim_sweep` at ss_cold for codes 10 to 15 (`--at low=10 --at high=15`) shows where the split is gone and where it is not.
+
+| code | nulls (MHz) | depth under 1 MHz (dB) | oscillator (MHz) | notch / oscillator |
+|---|---|---|---|---|
+| 10 | 1.893 | 86.7 | 1.907 | 0.992 |
+| 11 | 1.964 | 82.9 | 1.963 | 1.000 |
+| 12 | 2.034 | 79.6 | 2.007 | 1.013 |
+| 13 | 2.099, 2.213 | 77.0, 75.4 | 1.943 | 1.080 |
+| 14 | 2.155, 2.297 | 74.5, 74.1 | 1.998 | 1.078 |
+| 15 | 2.201, 2.368 | 72.2, 72.9 | 1.924 | 1.231 |
+
+From code 13 up a weaker second null returns and the oscillator falls away, which is where the sink that sets vbp (ota_bias M2) leaves saturation. The oscillator reading also differs between benches at code 13 (1.943 MHz here, 2.021 MHz in `testmode`), so it is not steady over the first 40 us at that code. We tried to hold M2 in saturation with an NMOS follower between the replica's drain and vbp (W=2 L=1 over 150 kOhm to vss) in a development run. At ss_cold it left one null, at 1.94 MHz with the oscillator at 1.912 MHz (code 13) and at 2.08 MHz with 2.019 MHz (code 15), but at tt and code 6 it gave two nulls at 1.98 and 2.035 MHz and at ff_hot and code 2 two nulls at 1.98 and 2.05 MHz with the oscillator at 1.936 MHz. The follower also needs compensation on the replica's drain, so it was not kept. The notch_frequency row also misses at the supply and temperature ends, 2.29 MHz at tt, -40 C and 1.98 V, and 1.705 MHz at ss_cold, 85 C and 1.98 V.
