@@ -83,14 +83,14 @@ proc device_shape {role split nets} {
     set terminals {}
 
     if {$kind eq "res"} {
-        # drawn turned by 90 degrees, ends left and right
+        # standing upright, so six resistors in a row cost 12 um of width, not 99
         lassign $nets first second body
-        set half_width [expr {$length / 2.0 + 2.855}]
+        set half_height [expr {$length / 2.0 + 2.855}]
         set end [expr {$length / 2.0 + 1.0}]
-        lappend terminals [list $first top [expr {-$end}] 0.0]
-        lappend terminals [list $second bottom $end 0.0]
-        lappend terminals [list $body tap 0.0 -0.74]
-        return [list res $half_width 0.95 $terminals]
+        lappend terminals [list $first top 0.0 $end]
+        lappend terminals [list $second bottom 0.0 [expr {-$end}]]
+        lappend terminals [list $body tap -0.74 0.0]
+        return [list res 0.95 $half_height $terminals]
     }
 
     lassign $nets drain gate source body
@@ -163,7 +163,7 @@ proc row_cell {cell devices ports {quiet {}}} {
             }
         }
         set previous $kind
-        place [device_cell $role $split] $center 0.0 [expr {$kind eq "res" ? 90 : 0}]
+        place [device_cell $role $split] $center 0.0
         set tallest [expr {max($tallest, $half_height)}]
         foreach terminal $terminals {
             lassign $terminal net side x y
