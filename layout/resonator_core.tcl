@@ -83,7 +83,8 @@ proc device_shape {role split nets} {
     set terminals {}
 
     if {$kind eq "res"} {
-        # standing upright, so six resistors in a row cost 12 um of width, not 99
+        # Stood upright, six resistors cost 12 um of row width, not 99. The
+        # tracks may cross a resistor's body, so it does not set the row height.
         lassign $nets first second body
         set half_height [expr {$length / 2.0 + 2.855}]
         set end [expr {$length / 2.0 + 1.0}]
@@ -142,6 +143,7 @@ proc row_cell {cell devices ports {quiet {}}} {
     set previous ""
     set placed {}
     set tallest 0.0
+    set overhang 0.0
     set wells {}
     foreach device $devices {
         lassign $device role nets split
@@ -164,10 +166,14 @@ proc row_cell {cell devices ports {quiet {}}} {
         }
         set previous $kind
         place [device_cell $role $split] $center 0.0
-        set tallest [expr {max($tallest, $half_height)}]
+        if {$kind eq "res"} {
+            set overhang [expr {max($overhang, $half_height)}]
+        } else {
+            set tallest [expr {max($tallest, $half_height)}]
+        }
         foreach terminal $terminals {
             lassign $terminal net side x y
-            lappend placed [list $net $side [expr {$center + $x}] $y]
+            lappend placed [list $net $side [expr {$center + $x}] $y $kind]
         }
     }
     set width $cursor
@@ -208,11 +214,19 @@ proc row_cell {cell devices ports {quiet {}}} {
     }
     set lower_edge [expr {$first_below - [llength $below] * $track_pitch - 0.6}]
     set upper_edge [expr {$first_above + [llength $above] * $track_pitch}]
+    set lower_edge [expr {min($lower_edge, -$overhang - 0.6)}]
+    set upper_edge [expr {max($upper_edge, $overhang)}]
 
     # stubs and via1
     array set span {}
     foreach terminal $placed {
-        lassign $terminal net side x y
+        lassign $terminal net side x y kind
+        set half_stub 0.115
+        if {$kind eq "res" && $side ne "tap"} {
+            # A track can end beside a resistor's end contact. As wide as the
+            # via, the stub leaves no met1 notch between them.
+            set half_stub 0.16
+        }
         if {$side eq "tap"} {
             rect mcon [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
             set y [expr {$y + 0.145}]
@@ -220,7 +234,7 @@ proc row_cell {cell devices ports {quiet {}}} {
         }
         set track $track_y($net,$side)
         set reach [expr {$side eq "top" ? $track + 0.16 : $track - 0.16}]
-        rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $reach
+        rect metal1 [expr {$x - $half_stub}] $y [expr {$x + $half_stub}] $reach
         square m2c $x $track 0.32
         lappend span($net,$side) $x
     }
