@@ -10,6 +10,8 @@ The script draws three row cells once: the OTA core (`ota_core`), a plain output
 
 INT2 and its five copies form the upper row of the block. DIF2 and its eight copies form the lower row, mirrored so that its pins face up. Two channels of shared tracks lie between the rows, one for each row, and short metal3 joiners at the left end tie a net's two tracks. The copies onto i1, a1, i3 and a3 sit at the left end of both rows in the same order, so each of these nodes is one straight metal3 line from the upper copy to the lower one, with no tracks at all. Inside a copy the output takes the outermost track, and its metal3 has a free slot on each side. The A and I nodes set the ladder's gain at 8 MHz, so they are kept as light as the rows allow. In each OTA the input pair and the tail are at the end next to the pins, and the pair is drawn as A B B A halves of W=1 between two dummies tied to vss.
 
+Every NMOS mirror device has a res_high_po of about 10 kOhm (W=0.35, L=10.8) between its source and vss, six in each OTA core counting the two under the PMOS tail sources, and one in every output copy. The resistors stand upright at the right end of their row. They would make the rows more than twice as tall as the MOSFETs, so the row's tracks are placed from the MOSFETs alone and cross the resistors' bodies on metal2. A resistor reaches only about 1 um past the outermost track. Its end stubs are as wide as a via, because a track that ends beside the end contact otherwise leaves a metal1 notch under the 0.14 um spacing. Lying flat, the same resistors made the core 412 um wide and 94902 um² in area (build/sim/l2_drawn1), and standing them up with the tracks clear of them still cost 57325 um² and added about 4 fF to each A and I node (build/sim/l2_drawn2).
+
 Every size comes from the table at the top of the script. LVS compares each device with the OTA schematics, so a resize of the OTA fails LVS until the table follows it.
 
 ## Capacitor array
@@ -20,24 +22,27 @@ The unit and the counts are set by the extracted totals, not by the device value
 
 | capacitor | units | device | fringe and wiring | extracted | wanted |
 |---|---|---|---|---|---|
-| C_L2 (i2) | 44 | 13.05 pF | 0.88 pF | 13.93 pF | 13.90 pF |
-| C_C2 (c2) | 5 | 1.483 pF | 0.205 pF | 1.688 pF | 1.691 pF |
+| C_L2 (i2) | 44 | 13.05 pF | 0.888 pF | 13.94 pF | 13.90 pF |
+| C_C2 (c2) | 5 | 1.483 pF | 0.211 pF | 1.694 pF | 1.691 pF |
 
 ## Results
 
-The drawn checks come from `signoff run signoff/resonator.toml --only lock,drc,lvs,pex,lef,faults -j 1 --out build/sim/resonator_drawn`. The capacitances are sums over the extracted netlist of that run (build/sim/resonator_drawn/netlists/resonator_core.spice), each with everything it couples to.
+The drawn checks come from `signoff run signoff/resonator.toml --only lock,drc,lvs,pex,faults -j 2 --out build/sim/l2_drawn`, on the degenerated OTA. The capacitances are sums over the extracted netlist of that run (build/sim/l2_drawn/netlists/resonator_core.spice), each with everything it couples to.
 
 | check or figure | result |
 |---|---|
 | DRC, Magic and KLayout | no violation |
-| LVS | 108 devices and 16 ports match |
-| area | 50437 um² (232 by 218 um) |
-| wiring capacitance (pex) | 2121 fF |
-| a2 | 21.3 fF |
-| c2, besides C_C2 | 205 fF, of which about 65 fF is the fringe of its five units |
-| i1, a1, i3, a3 | 13.3 to 13.4 fF each |
-| mirror gates (gn1, gn2, gp1, gp2 of both OTAs) | 46 to 72 fF each |
+| LVS | 128 devices and 16 ports match |
+| area | 52341 um² (234 by 224 um) |
+| wiring capacitance (pex) | 2214 fF |
+| a2 | 22.7 fF |
+| c2, besides C_C2 | 211 fF, of which about 65 fF is the fringe of its five units |
+| i2, besides C_L2 | 888 fF |
+| i1, a1, i3, a3 | 14.0 to 14.1 fF each |
+| mirror gates (gn1, gn2, gp1, gp2 of both OTAs) | 49 to 77 fF each |
 | planted fault c2_unit_open | caught by LVS |
+
+The core on the first OTA gave 50437 um², 2121 fF of wiring, 21.3 fF on a2 and 13.3 to 13.4 fF on the A and I nodes (build/sim/resonator_drawn). The difference comes from the 20 mirror resistors and the tracks they add to every row cell.
 
 The channel runs on the extracted core once resonator_core has its layout key in `signoff/sylna.toml`. The notch bench was run at tt, 27 C and 1.8 V with `signoff sim signoff/sylna.toml notch --corner tt --at temp=27 --at vdd=1.8 --samples 0`, and the ladder's step response with `signoff sim signoff/sylna.toml ladder_stb --corner tt --samples 0`.
 
