@@ -44,15 +44,27 @@ The drawn checks come from `signoff run signoff/resonator.toml --only lock,drc,l
 
 The core on the first OTA gave 50437 um², 2121 fF of wiring, 21.3 fF on a2 and 13.3 to 13.4 fF on the A and I nodes (build/sim/resonator_drawn). The difference comes from the 20 mirror resistors and the tracks they add to every row cell.
 
-The channel runs on the extracted core once resonator_core has its layout key in `signoff/sylna.toml`. The notch bench was run at tt, 27 C and 1.8 V with `signoff sim signoff/sylna.toml notch --corner tt --at temp=27 --at vdd=1.8 --samples 0`, and the ladder's step response with `signoff sim signoff/sylna.toml ladder_stb --corner tt --samples 0`.
+The channel runs on the extracted core because resonator_core has its layout key in `signoff/sylna.toml`. The notch bench was run at tt, 27 C and 1.8 V with `signoff sim signoff/sylna.toml notch --corner tt --at temp=27 --at vdd=1.8 --samples 0 -j 1 --out build/sim/l2_notch`. The first OTA's column is the drawn core before the mirror resistors (build/sim/layout_notch_extracted7).
 
-| figure at tt | schematic, before the core was split out (build/sim/layout_notch_before) | extracted core (build/sim/layout_notch_extracted7) |
+| figure at tt | degenerated OTA, extracted core (build/sim/l2_notch) | first OTA, extracted core |
 |---|---|---|
-| attenuation at 2.0 MHz | 53.89 dB | 53.93 dB |
-| notch frequency | 2.019 MHz (trim code 259) | 1.999 MHz (trim code 263) |
-| gain at 0.5 MHz | -0.04 dB | -0.01 dB |
-| gain at 8 MHz | -0.78 dB | -1.02 dB |
+| attenuation at 2.0 MHz | 53.88 dB | 53.93 dB |
+| notch frequency | 1.964 MHz (trim code 266) | 1.999 MHz (trim code 263) |
+| gain at 0.5 MHz | +0.02 dB | -0.01 dB |
+| gain at 8 MHz | -0.76 dB | -1.02 dB |
 
-On the extracted core the ladder settles to 0.0046 mV of ripple 20 to 25 us after a step (build/sim/layout_ladder_stb3, 0.005 mV on the schematic in the project README), and the test-mode oscillator lies 2.54 % from the notch, with its amplitude within 0.81 % of final at 20 us and the code within 0.10 counts (`signoff sim signoff/sylna.toml testmode --corner tt --at temp=27 --at vdd=1.8 --samples 0`, build/sim/layout_testmode2). The schematic gave 1.7 % for the test-mode offset, which is the figure the trim target in `sylna/bench.py` was characterised from.
+The gain at 8 MHz is now inside its 1 dB limit at tt on the extracted core, where the first OTA missed it by 0.02 dB (`doc/failures/extracted_8mhz_gain.md`). Only tt was run, so the corners where the schematic misses it are not known for the drawn core.
 
-The gain at 8 MHz misses its 1 dB limit at tt by 0.02 dB on the extracted core (`doc/failures/extracted_8mhz_gain.md`), on top of the corners where the schematic already missed it. The test-mode row of `signoff/resonator.toml` needs the `resonator` mode of `benches/trimmed.py`, which does not exist yet, so that row fails until it is added.
+The test-mode row of `signoff/resonator.toml` trims the channel once at 27 C and 1.8 V and then reads the oscillation of the drawn resonator at the ends of the temperature and supply range (`signoff sim signoff/resonator.toml resonator --corner tt -j 2 --out build/sim/l2_res`).
+
+| temperature | supply | oscillation frequency | code |
+|---|---|---|---|
+| -40 C | 1.62 V | 1.868 MHz | 274 |
+| -40 C | 1.98 V | 1.872 MHz | 273 |
+| 85 C | 1.62 V | 1.779 MHz | 288 |
+| 85 C | 1.98 V | 1.868 MHz | 274 |
+
+Every point is inside 1.76 to 2.24 MHz, but 85 C at 1.62 V is only 1.1 % above the lower limit. The ss_cold and ff_hot corners of that row were not run.
+
+At 27 C and 1.8 V the test-mode oscillator runs at 1.926 MHz, 1.91 % from the notch, with its amplitude within 0.94 % of final at 20 us and the code within 0.005 counts (`signoff sim signoff/sylna.toml testmode --corner tt --at temp=27 --at vdd=1.8 --samples 0 -j 1 --out build/sim/l2_testmode`). On the first OTA the drawn core gave 2.54 % (build/sim/layout_testmode2).
+
