@@ -68,3 +68,5 @@ Every point is inside 1.76 to 2.24 MHz, but 85 C at 1.62 V is only 1.1 % above t
 
 At 27 C and 1.8 V the test-mode oscillator runs at 1.926 MHz, 1.91 % from the notch, with its amplitude within 0.94 % of final at 20 us and the code within 0.005 counts (`signoff sim signoff/sylna.toml testmode --corner tt --at temp=27 --at vdd=1.8 --samples 0 -j 1 --out build/sim/l2_testmode`). On the first OTA the drawn core gave 2.54 % (build/sim/layout_testmode2).
 
+After a 1 uA step the ladder settles to 0.029 mV of ripple 20 to 25 us later (`signoff sim signoff/sylna.toml ladder_stb --corner tt --samples 0 -j 1 --out build/sim/l2_ladder_stb`, limit 1 mV). The first OTA gave 0.0046 mV on the drawn core (build/sim/layout_ladder_stb3).
+
