@@ -10,7 +10,7 @@ The script draws three row cells once: the OTA core (`ota_core`), a plain output
 
 INT2 and its five copies form the upper row of the block. DIF2 and its eight copies form the lower row, mirrored so that its pins face up. Two channels of shared tracks lie between the rows, one for each row, and short metal3 joiners at the left end tie a net's two tracks. The copies onto i1, a1, i3 and a3 sit at the left end of both rows in the same order, so each of these nodes is one straight metal3 line from the upper copy to the lower one, with no tracks at all. Inside a copy the output takes the outermost track, and its metal3 has a free slot on each side. The A and I nodes set the ladder's gain at 8 MHz, so they are kept as light as the rows allow. In each OTA the input pair and the tail are at the end next to the pins, and the pair is drawn as A B B A halves of W=1 between two dummies tied to vss.
 
-Every NMOS mirror device has a res_high_po of about 10 kOhm (W=0.35, L=10.8) between its source and vss, six in each OTA core counting the two under the PMOS tail sources, and one in every output copy. The resistors stand upright at the right end of their row. They would make the rows more than twice as tall as the MOSFETs, so the row's tracks are placed from the MOSFETs alone and cross the resistors' bodies on metal2. A resistor reaches only about 1 um past the outermost track. Its end stubs are as wide as a via, because a track that ends beside the end contact otherwise leaves a metal1 notch under the 0.14 um spacing. Lying flat, the same resistors made the core 412 um wide and 94902 um² in area (build/sim/l2_drawn1), and standing them up with the tracks clear of them still cost 57325 um² and added about 4 fF to each A and I node (build/sim/l2_drawn2).
+Every NMOS mirror device has a res_high_po of about 10 kOhm (W=0.35, L=10.8) between its source and vss, four in each OTA core and one in every output copy. They stand upright at the right end of their row, beside the two that degenerate the PMOS tail sources in each OTA core. They would make the rows more than twice as tall as the MOSFETs, so the row's tracks are placed from the MOSFETs alone and cross the resistors' bodies on metal2. A resistor reaches only about 1 um past the outermost track. Its end stubs are as wide as a via, because a track that ends beside the end contact otherwise leaves a metal1 notch under the 0.14 um spacing. Lying flat, the same resistors made the core 412 um wide and 94902 um² in area (build/sim/l2_drawn1), and standing them up with the tracks clear of them still cost 57325 um² and added about 4 fF to each A and I node (build/sim/l2_drawn2).
 
 Every size comes from the table at the top of the script. LVS compares each device with the OTA schematics, so a resize of the OTA fails LVS until the table follows it.
 
