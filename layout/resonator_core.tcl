@@ -8,9 +8,9 @@ set sizes {
     pair           {nfet 2    2    1}
     tail           {nfet 16   2    4}
     fold_cascode   {pfet 4    0.15 1}
-    n_cascode      {nfet 1    0.25 1}
+    n_cascode      {nfet 2    0.25 1}
     n_mirror       {nfet 1    0.5  1}
-    p_source       {pfet 4    0.5  1}
+    p_source       {pfet 2    0.5  1}
     p_cascode      {pfet 2    0.25 1}
     n_switch       {nfet 0.5  0.15 1}
     p_switch       {pfet 0.5  0.15 1}
@@ -83,14 +83,15 @@ proc device_shape {role split nets} {
     set terminals {}
 
     if {$kind eq "res"} {
-        # drawn turned by 90 degrees, ends left and right
+        # Stood upright, six resistors cost 12 um of row width, not 99. The
+        # tracks may cross a resistor's body, so it does not set the row height.
         lassign $nets first second body
-        set half_width [expr {$length / 2.0 + 2.855}]
+        set half_height [expr {$length / 2.0 + 2.855}]
         set end [expr {$length / 2.0 + 1.0}]
-        lappend terminals [list $first top [expr {-$end}] 0.0]
-        lappend terminals [list $second bottom $end 0.0]
-        lappend terminals [list $body tap 0.0 -0.74]
-        return [list res $half_width 0.95 $terminals]
+        lappend terminals [list $first top 0.0 $end]
+        lappend terminals [list $second bottom 0.0 [expr {-$end}]]
+        lappend terminals [list $body tap -0.74 0.0]
+        return [list res 0.95 $half_height $terminals]
     }
 
     lassign $nets drain gate source body
@@ -142,6 +143,7 @@ proc row_cell {cell devices ports {quiet {}}} {
     set previous ""
     set placed {}
     set tallest 0.0
+    set overhang 0.0
     set wells {}
     foreach device $devices {
         lassign $device role nets split
@@ -163,11 +165,15 @@ proc row_cell {cell devices ports {quiet {}}} {
             }
         }
         set previous $kind
-        place [device_cell $role $split] $center 0.0 [expr {$kind eq "res" ? 90 : 0}]
-        set tallest [expr {max($tallest, $half_height)}]
+        place [device_cell $role $split] $center 0.0
+        if {$kind eq "res"} {
+            set overhang [expr {max($overhang, $half_height)}]
+        } else {
+            set tallest [expr {max($tallest, $half_height)}]
+        }
         foreach terminal $terminals {
             lassign $terminal net side x y
-            lappend placed [list $net $side [expr {$center + $x}] $y]
+            lappend placed [list $net $side [expr {$center + $x}] $y $kind]
         }
     }
     set width $cursor
@@ -208,11 +214,19 @@ proc row_cell {cell devices ports {quiet {}}} {
     }
     set lower_edge [expr {$first_below - [llength $below] * $track_pitch - 0.6}]
     set upper_edge [expr {$first_above + [llength $above] * $track_pitch}]
+    set lower_edge [expr {min($lower_edge, -$overhang - 0.6)}]
+    set upper_edge [expr {max($upper_edge, $overhang)}]
 
     # stubs and via1
     array set span {}
     foreach terminal $placed {
-        lassign $terminal net side x y
+        lassign $terminal net side x y kind
+        set half_stub 0.115
+        if {$kind eq "res" && $side ne "tap"} {
+            # A track can end beside a resistor's end contact. As wide as the
+            # via, the stub leaves no met1 notch between them.
+            set half_stub 0.16
+        }
         if {$side eq "tap"} {
             rect mcon [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
             set y [expr {$y + 0.145}]
@@ -220,7 +234,7 @@ proc row_cell {cell devices ports {quiet {}}} {
         }
         set track $track_y($net,$side)
         set reach [expr {$side eq "top" ? $track + 0.16 : $track - 0.16}]
-        rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] $reach
+        rect metal1 [expr {$x - $half_stub}] $y [expr {$x + $half_stub}] $reach
         square m2c $x $track 0.32
         lappend span($net,$side) $x
     }
@@ -289,13 +303,17 @@ row_cell ota_core {
     {p_source     {y2 gp2 vdd vdd}}
     {p_cascode    {gp2 vbpc y2 vdd}}
     {n_cascode    {gp1 vbnc x1 vss}}
-    {n_mirror     {x1 gn1 vss vss}}
+    {n_mirror     {x1 gn1 e3 vss}}
     {n_cascode    {gn1 vbnc d1 vss}}
-    {n_mirror     {d1 gn1 vss vss}}
-    {n_mirror     {d2 gn2 vss vss}}
+    {n_mirror     {d1 gn1 e1 vss}}
+    {n_mirror     {d2 gn2 e2 vss}}
     {n_cascode    {gn2 vbnc d2 vss}}
-    {n_mirror     {x2 gn2 vss vss}}
+    {n_mirror     {x2 gn2 e4 vss}}
     {n_cascode    {gp2 vbnc x2 vss}}
+    {degeneration {vss e3 vss}}
+    {degeneration {vss e1 vss}}
+    {degeneration {vss e2 vss}}
+    {degeneration {vss e4 vss}}
     {degeneration {vdd sp1 vss}}
     {degeneration {vdd sp2 vss}}
 } {vdd vss inp inn vbn vbp vbpc vbnc gn1 gn2 gp1 gp2}
@@ -304,7 +322,8 @@ row_cell ota_output {
     {p_source  {s1 gp vdd vdd}}
     {p_cascode {out vbpc s1 vdd}}
     {n_cascode {out vbnc s2 vss}}
-    {n_mirror  {s2 gn vss vss}}
+    {n_mirror  {s2 gn s3 vss}}
+    {degeneration {vss s3 vss}}
 } {vdd vss out gp gn vbpc vbnc} {out}
 
 row_cell ota_output_gated {
@@ -312,10 +331,11 @@ row_cell ota_output_gated {
     {p_source  {s1 gps vdd vdd}}
     {p_cascode {out vbpc s1 vdd}}
     {n_cascode {out vbnc s2 vss}}
-    {n_mirror  {s2 gns vss vss}}
+    {n_mirror  {s2 gns s3 vss}}
     {n_switch  {gp en gps vss}}
     {n_switch  {gn en gns vss}}
     {n_switch  {gns enb vss vss}}
+    {degeneration {vss s3 vss}}
 } {vdd vss out gp gn vbpc vbnc en enb} {out}
 
 set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side]
