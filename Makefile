@@ -18,6 +18,9 @@ include rtl/Makefile.inc
 
 netlists: $(NETLISTS) $(BUILD)/lvs/resonator_core.spice
 
+# the core's netlist holds its subcells' netlists too
+$(BUILD)/xschem/resonator_core.spice: xschem/ota.sch xschem/ota_output.sch xschem/ota_output_gated.sch $(wildcard xschem/*.sym)
+
 # The OTA's estimated wire loads are ideal capacitors, which no layout can match.
 # The drawn core brings its own wiring, so they are left out of its LVS source.
 $(BUILD)/lvs/resonator_core.spice: $(BUILD)/xschem/resonator_core.spice

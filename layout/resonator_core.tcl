@@ -8,13 +8,14 @@ set sizes {
     pair           {nfet 2    2    1}
     tail           {nfet 16   2    4}
     fold_cascode   {pfet 4    0.15 1}
-    n_cascode      {nfet 2    0.25 1}
+    n_cascode      {nfet 1    0.25 1}
     n_mirror       {nfet 1    0.5  1}
-    p_source       {pfet 2    0.5  1}
+    p_source       {pfet 4    0.5  1}
     p_cascode      {pfet 2    0.25 1}
     n_switch       {nfet 0.5  0.15 1}
     p_switch       {pfet 0.5  0.15 1}
     degeneration   {res  0.35 10.8 1}
+    mirror_degeneration {res 0.35 5.38 1}
 }
 
 # MIM unit side, unit counts and the array of units inside its dummy ring
@@ -310,10 +311,10 @@ row_cell ota_core {
     {n_cascode    {gn2 vbnc d2 vss}}
     {n_mirror     {x2 gn2 e4 vss}}
     {n_cascode    {gp2 vbnc x2 vss}}
-    {degeneration {vss e3 vss}}
-    {degeneration {vss e1 vss}}
-    {degeneration {vss e2 vss}}
-    {degeneration {vss e4 vss}}
+    {mirror_degeneration {vss e3 vss}}
+    {mirror_degeneration {vss e1 vss}}
+    {mirror_degeneration {vss e2 vss}}
+    {mirror_degeneration {vss e4 vss}}
     {degeneration {vdd sp1 vss}}
     {degeneration {vdd sp2 vss}}
 } {vdd vss inp inn vbn vbp vbpc vbnc gn1 gn2 gp1 gp2}
@@ -323,7 +324,7 @@ row_cell ota_output {
     {p_cascode {out vbpc s1 vdd}}
     {n_cascode {out vbnc s2 vss}}
     {n_mirror  {s2 gn s3 vss}}
-    {degeneration {vss s3 vss}}
+    {mirror_degeneration {vss s3 vss}}
 } {vdd vss out gp gn vbpc vbnc} {out}
 
 row_cell ota_output_gated {
@@ -335,7 +336,7 @@ row_cell ota_output_gated {
     {n_switch  {gp en gps vss}}
     {n_switch  {gn en gns vss}}
     {n_switch  {gns enb vss vss}}
-    {degeneration {vss s3 vss}}
+    {mirror_degeneration {vss s3 vss}}
 } {vdd vss out gp gn vbpc vbnc en enb} {out}
 
 set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $unit_side l $unit_side]
