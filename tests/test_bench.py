@@ -10,10 +10,10 @@ import pytest
 
 from sylna import MeasurementError
 from sylna.bench import (
-    CLK_PERIOD, CLK_PHASE, SETTLE_CYCLES, counter_code, counter_image, deepest_frequency, envelope,
-    rising_edges, window_start,
+    CLK_PERIOD, CLK_PHASE, OSCILLATOR_OFFSET_PCT, SETTLE_CYCLES, counter_code, counter_image,
+    deepest_frequency, envelope, rising_edges, window_start,
 )
-from sylna.trim import TIMEOUT_CODE
+from sylna.trim import TIMEOUT_CODE, target_code
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "trimmed.py"
@@ -75,7 +75,8 @@ def notch_frequency(f6, trim, temp=27, vdd=1.8, tempco=0.0, supply_coeff=0.0):
 
 def best_trim(f6, **conditions):
     codes = {trim: 16 * 32e6 / notch_frequency(f6, trim, **conditions) for trim in range(16)}
-    return min(codes, key=lambda trim: abs(codes[trim] - 256))
+    target = target_code(OSCILLATOR_OFFSET_PCT)
+    return min(codes, key=lambda trim: abs(codes[trim] - target))
 
 
 def notch_db(f0, frequency):
