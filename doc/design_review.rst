@@ -22,26 +22,26 @@ First review of the plan
      - high
      - A PMOS diode load over an NMOS pair and tail needs 1.8 to 1.9 V at ss and -40 C, so every OTA stops at 1.62 V.
      - Folded OTA with cascoded NMOS fold diodes and cascoded copies. The PMOS cascode gates sit near 0.1 V because the pfet threshold is about 1 V. Vgs-referenced vcm from the bias cell.
-     - ``ota_dc`` (``make review``) prints every device's vds - vdsat. The least margin was 23 mV at ss_cold with trim 15, 71 mV at ff_hot with trim 0 and 70 mV at tt with trim 6 (signoff sim, schematic). Every row runs at ss_cold.
+     - ``ota_dc`` (``make review``) prints every device's vds - vdsat at two trim codes. On the final OTA the least margin of any OTA device is 49.7 mV at ss_cold with trim 9 (the code that corner picks), 121 mV at ff_hot with trim 0 and 122 mV at tt with trim 2 (signoff sim, schematic, runs ``build/sim/ota_dc_ss911``, ``ota_dc_ff03`` and ``ota_dc_final``). Every row runs at ss_cold.
    * - R2
      - high
      - A tanh limiter fast enough to start in 3 us settles at 217 mV on c2 and pulls the oscillator 6 to 12 % low.
-     - A gated res_high_po loss G_T of 15 uS on c2 and a weak-inversion negative-gm cell of about 1.3 G_T, biased from the PTAT/R current of the bias cell (``c2_test``).
+     - A gated res_high_po loss G_T of 15 uS on c2 and a weak-inversion negative-gm cell of about 1.1 G_T, biased from the PTAT/R current of the bias cell (``c2_test``). The first cut used 1.3 G_T, which left 124 mV on c2 and the oscillator 3.2 % below the notch at tt on the extracted core. 1.1 G_T gives 85 mV and 2.4 % (signoff sim testmode, tt).
      - ``testmode`` rows at every corner, with the c2 amplitude printed (amp_final_mv).
    * - R3
      - high
      - The A-node loops ring at sqrt(2)*gm/(2*pi*C_A) and are unstable with slow mirrors.
      - Seen on the first OTA at 47 MHz (doc/failures/a_node_ringing.md). Fast OTA (16 degrees at 100 MHz) and a series 16 kOhm, 66 fF damper on each A node.
-     - ``ladder_stb`` at every corner.
+     - ``ladder_stb`` at every corner on each corner's trimmed part, and ``ladder_mismatch`` on 12 trimmed mismatch samples.
    * - R4
      - high
      - The kit's thermal noise is about 2.2 times 4kT*gm and NMOS flicker dominates at 700 kHz, so small mirrors give a noisy ladder.
-     - Not fixed. The devices were sized for the A-node loops first. The OTA cell's own noise run gives 9.5 pA/rtHz at one output at 700 kHz, of which each W=1 L=0.5 NMOS mirror device (fold diodes, cross copies, the output copy) adds about 4 pA/rtHz, nearly all flicker, and each pair device 2.7 pA/rtHz (``ota_noise``, signoff sim at tt). Mirror degeneration and larger areas are the next step.
+     - Improved, not met. Every NMOS mirror device now has 5 kOhm of res_high_po under its source, which takes one output from 9.4 to 7.0 pA/rtHz (``ota_noise``) and the channel from 38.8 to 28.2 pA/rtHz. See R14.
      - ``ota_noise`` (``make review``) splits thermal and flicker noise by device, then the ``noise`` row at every corner (listed in signoff/pending).
    * - R5
      - medium
      - Output conductance moves the notch away from the oscillator, so the trim centres the oscillator and not the notch.
-     - Cascoded copies, and cross branches cascoded like the copies. The oscillator sits 1.7 % below the notch at tt (``testmode``, signoff sim), so the trim target is 256 / (1 - 0.017), set by ``OSCILLATOR_OFFSET_PCT`` in ``sylna/bench.py``. At ss_cold the two part by 15 % (signoff/pending).
+     - Cascoded copies, and cross branches cascoded like the copies. The oscillator sits 2.4 % below the notch at tt on the extracted core (``testmode``, signoff sim, run ``build/sim/tm_b``), so the trim target is 256 / (1 - 0.024), set by ``OSCILLATOR_OFFSET_PCT`` in ``sylna/bench.py``.
      - ``testmode`` f_error_pct and ``notch`` f_notch_mhz at every corner.
    * - R6
      - medium

@@ -34,7 +34,7 @@ CHANNEL_PINS = (
 # trim conditions and characterisation
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-OSCILLATOR_OFFSET_PCT = -2.4
+OSCILLATOR_OFFSET_PCT = -3.2
 TRIM_EXPONENT = 0.4
 
 # clocks and test mode

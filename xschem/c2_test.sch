@@ -60,12 +60,12 @@ C {lab_pin.sym} 920 -170 0 1 {name=l27 lab=c2}
 C {lab_pin.sym} 880 -140 0 0 {name=l28 lab=vcm}
 C {lab_pin.sym} 920 -110 0 1 {name=l29 lab=tn}
 C {lab_pin.sym} 920 -140 0 1 {name=l30 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 760 -20 0 0 {name=M7 L=4 W=2.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -20 0 0 {name=M7 L=4 W=2.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -50 0 1 {name=l31 lab=tn}
 C {lab_pin.sym} 740 -20 0 0 {name=l32 lab=tg}
 C {lab_pin.sym} 780 10 0 1 {name=l33 lab=vss}
 C {lab_pin.sym} 780 -20 0 1 {name=l34 lab=vss}
-T {tail 1.2 times iptat: g_neg about 1.1 G_T, a small amplitude that starts well inside 20 us} 800 -10 0 0 0.18 0.18 {}
+T {tail 1.4 times iptat: g_neg about 1.3 G_T. At 1.2 times, 2 of 12 mismatch samples never started} 800 -10 0 0 0.18 0.18 {}
 
 T {tail bias and gating} 540 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=M8 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -1,0 +1,32 @@
+# Crossings of the corners
+
+The sign-off corners pair slow devices with cold, low supply and high passives (ss_cold), and fast devices with hot, high supply and low passives (ff_hot). A part can also land on the crossings of those ranges, so each block's shortest bench was run once outside CI at four more corners, defined in `benches/crossings.toml`:
+
+| corner | devices | supply | temperature | res and cap |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.98 V | -40 C | high |
+| ff_hot_low | ff | 1.62 V | 85 C | low |
+| ss_rc_low | ss | 1.62 V | -40 C | low |
+| ff_rc_high | ff | 1.98 V | 85 C | high |
+
+Each run is `signoff sim benches/crossings.toml BENCH --corner ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high`, on the schematic cells. The run folder is given for each block.
+
+## Results
+
+| block | bench | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | run |
+|---|---|---|---|---|---|---|---|
+| bias | `startup`, 1 and 100 us ramps | I_ref (uA), limit 4 | 7.25 | 15.85 | 10.38 | 9.07 | `build/sim/crossings_blocks` |
+| bias | `bias_dc` | vcm (V) | 1.143 | 1.215 | 1.193 | 1.084 | `build/sim/crossings_blocks` |
+| TIA | `tia_stb` | least phase margin over the codes (deg), limit 45 | 71.6 | 81.6 | 60.0 | 75.1 | `build/sim/crossings_tia2` |
+| input stage | `input_stb` | least phase margin over the codes (deg), limit 45 | 50.3 | 52.3 | 56.5 | 49.0 | `build/sim/crossings_tia2` |
+| ADC sampler | `sampler` | tracking error (mV) | 0.36 | 0.41 | 0.39 | 0.40 | `build/sim/crossings_blocks` |
+| squarer | `squarer` | period at 2 MHz (ns) and duty (%) | 500.0, 49.7 | 500.0, 49.5 | 500.0, 49.6 | 500.0, 49.6 | `build/sim/crossings_blocks` |
+| OTA | `ota_dc` at codes 0 and 15 | least vds - vdsat at code 0 (mV) | 61.6 | -19.8 | 80.6 | 73.2 | `build/sim/crossings_ota_dc` |
+
+## What the crossings found
+
+The TIA lost its margin at the low trim codes on three crossings (26.1 degrees at ss_rc_low, code 0) while it still took its bias from the trimmed mirror. Its bias and the input stage's now come from I_ref, and the TIA row above is from the run after that change (doc/failures/tia_starved_at_low_trim.md). `tia_stb` and `input_stb` print the margin at all sixteen codes, so the rows in CI hold this case at the sign-off corners.
+
+At ff_hot_low the PMOS cascode of each output copy (M2 of `ota_output`) sits 20 mV into triode at code 0, because the Vgs-multiplied vcm of 1.22 V leaves 0.40 V for the two PMOS devices at 1.62 V. The copy still conducts its current, but its output resistance falls there. Code 15 leaves several devices out of saturation at every crossing, as at the sign-off corners, because no corner trims that high. This case is not mended and stands in signoff/pending.
+
+The trimmed benches of the whole channel (notch, testmode) were not run at the crossings.
