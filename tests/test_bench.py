@@ -70,7 +70,7 @@ def passed(result):
 
 
 def notch_frequency(f6, trim, temp=27, vdd=1.8, tempco=0.0, supply_coeff=0.0):
-    return f6 * math.sqrt((8 + trim) / 14) * (1 + tempco * (temp - 27)) * (1 + supply_coeff * (vdd - 1.8))
+    return f6 * ((2.5 + trim) / 8.5) ** 0.4 * (1 + tempco * (temp - 27)) * (1 + supply_coeff * (vdd - 1.8))
 
 
 def best_trim(f6, **conditions):
@@ -215,7 +215,7 @@ def test_ladder_step(tmp_path, ripple):
 
 # whole channel with the counter in d_cosim
 def test_channel(tmp_path):
-    # trims to 1.975 MHz, so 2.0 MHz sits on the notch's flank
+    # trims to 1.95 MHz, so 2.0 MHz sits on the notch's flank
     f6 = 2.05e6
     result, figures = run_bench(tmp_path, "channel", part(tmp_path, f6=f6))
     passed(result)

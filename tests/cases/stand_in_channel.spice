@@ -18,7 +18,7 @@ btrim code vss v = (v(trim0,vss) > v(vdd,vss)/2) + 2*(v(trim1,vss) > v(vdd,vss)/
 + + 4*(v(trim2,vss) > v(vdd,vss)/2) + 8*(v(trim3,vss) > v(vdd,vss)/2)
 itemp vss tsense 1m
 rtemp tsense vss 1k tc1={tempco}
-bfreq freq vss v = {f6/1e6}*sqrt((8 + v(code,vss))/14)*v(tsense,vss)*(1 + {supply_coeff}*(v(vdd,vss) - 1.8))
+bfreq freq vss v = {f6/1e6}*pow((2.5 + v(code,vss))/8.5, 0.4)*v(tsense,vss)*(1 + {supply_coeff}*(v(vdd,vss) - 1.8))
 
 * second-order notch (Q = 0.4) as a gm-C state-variable loop
 cx1 x1 vss 1p
