@@ -23,7 +23,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("csv", type=pathlib.Path)
     parser.add_argument("--out", type=pathlib.Path, required=True)
-    parser.add_argument("--title", default="SYLNA channel, trimmed, tt (schematic)")
+    parser.add_argument("--title", default="SYLNA channel, trimmed, tt (extracted core)")
     arguments = parser.parse_args()
     if not arguments.csv.is_file():
         sys.exit(f"no response file at {arguments.csv}")
@@ -32,7 +32,7 @@ def main():
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     axis.semilogx([f / 1e6 for f in frequency], gain)
     axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("gain, iin to out (dB re 1 V/A)")
+    axis.set_ylabel("gain, mixer current to out (dB re 1 V/A)")
     axis.set_title(arguments.title, fontsize=10)
     axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()

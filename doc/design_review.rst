@@ -94,8 +94,8 @@ Second review of the plan
    * - 1
      - high
      - A mismatched part can oscillate in the A-node loops while every row passes, because ladder_stb runs without mismatch and untrimmed.
-     - Still open. The damper gives real damping near the ringing frequency, but the margin against copy mismatch has not been run.
-     - Listed in signoff/pending (ladder_mismatch).
+     - Run. ``ladder_mismatch`` steps a trimmed mismatch sample with the same stimulus as ``ladder_stb`` and reads the ripple 4.5 to 6.5 us after the step. Ten samples read 0.24 to 0.36 mV on the extracted core (run ``build/sim/rehearsal``, with the 1.1 G_T test cell, whose two other samples never started). One schematic sample of the degenerated OTA rang at 737 mV (run ``build/sim/mm_all``).
+     - ``ladder_stability_mismatch``, 12 samples in CI.
    * - 2
      - high
      - Flicker-sized devices rule out the planned A-node capacitance and mirror poles.
@@ -111,3 +111,53 @@ Second review of the plan
      - A second trim read with test_en held high returns the previous code.
      - Fixed in the counter. test_en low clears done, each rise of test_en starts one measurement, and the trim changes only while test_en is low. The trim reads of every bench pulse test_en.
      - The ``channel`` bench reads the real counter two or three times. The logic bench with repeated reads is not built yet (signoff/pending).
+
+Review of the first channel
+---------------------------
+
+The first channel was measured and read again against the plan, and six more cases were found. Figures name their runs. ``build/sim/...`` runs are ``signoff sim`` runs of the named bench, on the extracted core unless they say schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - high
+     - The benches divided the output by the current into iin. With the 100 pF coupling and the mixer's 20 kOhm this hid a high-pass corner at 80 kHz, and the typical part read +1.9 dB at 0.5 MHz from the mixer.
+     - Every gain and input-referred figure is taken from the mixer's Norton current, coupled through 10 nF (a corner near 0.8 kHz). The first channel then read -0.04 dB at 0.5 MHz and -0.53 dB at 8 MHz at tt, and -0.97 dB at 8 MHz at ff_hot, 85 C and 1.62 V (runs ``build/sim/notch_r13`` and ``notch_all``, schematic). The datasheet states the source and the coupling.
+     - ``tests/test_bench.py::test_gain_from_the_mixer_current`` puts a 20 kOhm input on the stand-in channel, so the source loss at 8 MHz is 3.0 dB more than at 100 kHz. The test failed by that amount with the gain divided by the current into iin (a development run on a patched copy of ``sylna/bench.py``).
+   * - R14
+     - high
+     - One OTA output gave 9.4 pA/rtHz at 700 kHz and the channel 38.8 pA/rtHz, against 3.6 and 15.
+     - ``noise_budget`` splits the channel's .noise by block and by device class. The levers were measured on the cell first (doc/failures/ota_noise_levers.md) and five designs were tried (doc/failures/ota_noise_attempts.md). The two that reached 3.2 and 3.3 pA/rtHz per output rang the A-node loops and broke the oscillator, and two more pushed THD to 3.3 and 8.2 %. The kept OTA has 5 kOhm under every NMOS mirror device, 7.0 pA/rtHz per output and 28.2 pA/rtHz at the input (``noise``, tt, schematic). The row stays unmet.
+     - ``input_noise`` (signoff/pending), ``noise_budget`` in ``make review``.
+   * - R15
+     - high
+     - The trim ran out at both ends.
+     - tail = Iu (2.5 + code) with Iu = 2 I_ref/17 (doc/failures/trim_range.md). On the extracted core tt trims to code 6, ff_hot to code 2 and ss_cold to code 14 (run ``build/sim/rehearsal_res``). ff_hot keeps two spare codes but steps 10 to 12 % there, and ss_cold keeps one. A linear mirror with two spare codes at each end and a 9 % step reaches a tail ratio of 3.38, and the corners need 3.4 to 3.6.
+     - ``test_code`` and the trimmed benches at every corner print their reads. Listed in signoff/pending (trim_step).
+   * - R16
+     - high
+     - At ss_cold the notch and the oscillator parted by 15 %.
+     - The cause was not headroom. The stopband split into two nulls through a leak on the shared VCM line, which every INT and RES pair kicks with its input swing, and through the sections' bias pass device, which sits below threshold at ss_cold (doc/failures/cold_stopband_split.md and shared_vcm_split.md). Sections 1 and 3 now take VCM through 100 kOhm onto their own 20 pF, the test cell and the squarer onto 2 pF each, and the pass device is W=20. At tt the notch deepened from 54 to 112 dB (run ``build/sim/rehearsal``). The ss_cold part now trims to code 14, where the vbp sink in ota_bias leaves saturation and the oscillator falls 22.7 % below the notch, so the row stays unmet. ``ota_dc`` shows 49.7 mV for every OTA device at code 9 and 121 mV at ff_hot, code 0 (schematic).
+     - ``trim_sweep`` and ``ota_dc`` in ``make review``. ``test_frequency`` and ``notch_frequency`` (signoff/pending).
+   * - R17
+     - high
+     - With 12 mismatch samples the trimmed notch spread over 1.65 to 2.28 MHz, and no row saw it.
+     - The project's own rows with 12 trimmed samples: notch_frequency_mismatch, test_frequency_mismatch and ladder_stability_mismatch. On the final design the notch spreads over 1.89 to 2.48 MHz (run ``build/sim/rehearsal``, 1.1 G_T test cell), so the first two stay unmet.
+     - The three rows in ``signoff/sylna.toml``.
+   * - R18
+     - medium
+     - The stability benches ran at the code-6 bias, while ff_hot trims lower.
+     - ``tia_stb`` and ``input_stb`` now take their bias from the bias and trim cells and loop over all 16 codes. That run found the TIA at 26 degrees at code 0 on a crossing corner, so the TIA and the input stage now take I_ref and only the OTAs follow the code (doc/failures/tia_starved_at_low_trim.md). The least margins are 60.0 and 47.5 degrees over every corner and crossing (run ``build/sim/crossings_tia2``, schematic). ``ladder_stb`` runs on each corner's trimmed part.
+     - ``tia_phase_margin``, ``input_phase_margin``, ``ladder_stability``.
+
+Crossings of the corners
+------------------------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges (doc/crossings.md). The TIA lost its margin at low codes, which R18 mends. At ff devices, 85 C and 1.62 V the PMOS cascode of the output copies sits 20 mV into triode at code 0, which is listed in signoff/pending. The trimmed benches of the whole channel were not run at the crossings.

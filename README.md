@@ -6,80 +6,92 @@ SYLNA is a current-mode notch channel for the 2.0 MHz low-IF baseband of a sub-G
  mixer ──► input stage ──┬──► section 1 ◄────► resonator ◄────► section 3 ──► TIA ──► out ──► ADC sampler
  current   (regulated    └──►  INT1, RES1,       INT2, RES2,      INT3, RES3,   (Miller,          (bootstrapped
            common gate)        DIF1 (lossy)      DIF2 (lossless)  DIF3 (lossy)   res_high_po)      switch, MIM)
- bias: beta multiplier, start-up, vcm, PTAT/R ──► trim mirror trim[3:0] ──► tails of every OTA, input stage, TIA
+ bias: beta multiplier, start-up, vcm, PTAT/R ──► trim mirror trim[3:0] ──► tails of every OTA; I_ref ──► input stage, TIA
  test_en ──► resonator closed as an oscillator (c2_test) ──► squarer ──► counter (clk32) ──► code[9:0], done
 ```
 
-The trimmed response at tt is in `doc/plots/response_tt.png`. The design is described in `doc/datasheet.md`, its review in `doc/design_review.rst` and the failures met while designing in `doc/failures/`.
+The trimmed response at tt, from the notch bench of the CI run named under Results, is in `doc/plots/response_tt.png`, and the drawn core in `doc/plots/resonator_core.png`. The design is described in `doc/datasheet.md`, its review in `doc/design_review.rst` and the failures met while designing in `doc/failures/`.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), simulated by `signoff run signoff/sylna.toml` with junction areas and estimated wire loads. Where a row holds over several conditions, the worst value is given with the condition that made it. No figure comes from the model, which is not built yet.
+Every figure below comes from one `bash .ci/run` on a clean clone of commit cb59cc5, whose `signoff run signoff/sylna.toml` and `signoff run signoff/resonator.toml` left their tables in `build/signoff/*/spec/table.md`. The middle resonator's core is simulated from its Magic extraction, and every other cell from its schematic with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. Where a row holds over several conditions, the worst value is given with the condition that made it.
 
-| row | limit | tt, 27 C, 1.8 V | worst over corners | worst at | met |
+| row | limit | tt, 27 C, 1.8 V | worst | worst at | met |
 |---|---|---|---|---|---|
-| attenuation at 2.0 MHz after trim | >= 30 dB | 53.9 dB | 50.5 dB | tt, -40 C, 1.98 V | yes |
-| attenuation, 12 mismatch samples | >= 30 dB | | 50.0 dB | tt, sample 11 | yes |
-| notch frequency after trim | 1.76 to 2.24 MHz | 2.019 MHz | 1.785 to 2.268 MHz | ss_cold, -40 C, 1.62 V | no |
-| gain at 0.5 MHz against 100 kHz | +-1 dB | -0.04 dB | -0.26 dB | ff_hot, 85 C, 1.62 V | yes |
-| gain at 8 MHz against 100 kHz | +-1 dB | -0.78 dB | -1.25 dB | tt, 85 C, 1.62 V | no |
-| THD, 3 uA peak at 700 kHz, sampled output | <= 1 % | 0.11 % | 0.43 % | ss_cold | yes |
-| input-referred noise at 700 kHz, .noise | <= 15 pA/rtHz | 38.8 pA/rtHz | 38.8 pA/rtHz | tt | no |
-| folded noise with the 32 MHz sampler (estimate from .noise) | none | 43.2 pA/rtHz | 45.0 pA/rtHz | ff_hot | |
-| test-mode frequency against the notch | <= 3 % | 1.7 % | 15.2 % | ss_cold | no |
-| test-mode amplitude at 20 us against final | <= 10 % | 2.0 % | 2.0 % | tt | yes |
-| code against 16 counted periods | <= 1 count | 0.70 | 0.70 | tt | yes |
+| attenuation at 2.0 MHz after trim | >= 30 dB | 111.7 dB | 50.7 dB | ss_cold, -40 C, 1.98 V | yes |
+| attenuation, 12 mismatch samples | >= 30 dB | | 54.8 dB | tt, sample 7 | yes |
+| notch frequency after trim | 1.76 to 2.24 MHz | 2.001 MHz | 1.721 to 2.293 MHz | ss_cold 85 C 1.98 V, tt -40 C 1.98 V | no |
+| notch frequency, 12 mismatch samples | 1.76 to 2.24 MHz | | 1.894 to 2.478 MHz | tt, sample 10 | no |
+| gain at 0.5 MHz against 100 kHz, from the mixer | +-1 dB | 0.00 dB | -0.12 dB | ff_hot, 85 C, 1.62 V | yes |
+| gain at 8 MHz against 100 kHz, from the mixer | +-1 dB | -0.78 dB | -1.47 dB | ss_cold, -40 C, 1.62 V | no |
+| THD, 3 uA peak at 700 kHz, sampled output | <= 1 % | 0.12 % | 0.43 % | ss_cold | yes |
+| input-referred noise at 700 kHz, .noise | <= 15 pA/rtHz | 30.9 pA/rtHz | 30.9 pA/rtHz | tt | no |
+| folded noise with the 32 MHz sampler (estimate from .noise) | none | 36.4 pA/rtHz | 39.6 pA/rtHz | ff_hot | |
+| test-mode frequency against the notch | <= 3 % | 3.2 % | 27.0 % | ss_cold | no |
+| test-mode frequency, 12 mismatch samples | <= 3 % | | 22.5 % | tt, sample 10 | no |
+| test-mode amplitude at 20 us against final | <= 10 % | 0.21 % | 0.21 % | tt | yes |
+| code against 16 counted periods | <= 1 count | 0.40 | 0.67 | ss_cold | yes |
 | supply current, test mode off | <= 1.1 mA | 0.79 mA | | tt only | yes |
-| TIA phase margin into the sampler | >= 45 deg | 70.7 deg | 59.9 deg | ff_hot | yes |
-| input stage phase margin with the mixer | >= 45 deg | 49.8 deg | 48.7 deg | ff_hot | yes |
-| ladder ripple 20 to 25 us after a 1 uA step | <= 1 mV | 0.005 mV | 0.031 mV | ff_hot | yes |
+| TIA phase margin into the sampler, all 16 codes | >= 45 deg | 69.5 deg | 64.8 deg | ss_cold | yes |
+| input stage phase margin with the mixer, all 16 codes | >= 45 deg | 50.0 deg | 47.5 deg | ff_hot | yes |
+| ladder ripple 20 to 25 us after a 1 uA step, trimmed | <= 1 mV | 0.027 mV | 0.080 mV | ss_cold | yes |
+| ladder ripple 4.5 to 6.5 us after the step, 12 mismatch samples | <= 1 mV | | 0.52 mV | tt, sample 10 | yes |
 | reference current after a supply ramp | >= 4 uA | 10.0 uA | 6.23 uA | ss_cold, 1 and 100 us ramps | yes |
-| channel rejection, trimmed through the counter, at typical | >= 30 dB | 53.9 dB | | tt only | yes |
-| channel rejection at every corner | >= 30 dB | 53.9 dB | 52.1 dB | ff_hot | yes |
+| channel rejection, trimmed through the counter, at typical | >= 30 dB | 73.3 dB | | tt only | yes |
+| channel rejection at every corner | >= 30 dB | 73.3 dB | 61.0 dB | ff_hot | yes |
+| drawn core: oscillation after a one-point trim (signoff/resonator.toml) | 1.76 to 2.24 MHz | 1.80 to 1.94 MHz over the supply and temperature ends | 1.50 MHz | ss_cold, 85 C, 1.62 V | no |
 | model against transistors | <= 3 % | not built | | | no |
 | counter bench, reset test and flow | 0 | not built | | | no |
-| stretch: attenuation at typical | >= 40 dB | 53.9 dB | | tt only | yes |
-| stretch: notch spread over temperature | <= 6 % | 3.5 % | 19.8 % | ss_cold | no |
+| stretch: attenuation at typical | >= 40 dB | 111.7 dB | | tt only | yes |
+| stretch: notch spread over temperature | <= 6 % | 4.9 % | 8.6 % | ss_cold | no |
 
-Every row that is not met stands in `signoff/pending` with its reason.
+Every row that is not met stands in `signoff/pending` with its reason and the notes that record the attempts on it. Both planted faults are caught: INT1's +i2 sign fails the attenuation row, and two C_C2 units left off their track fail LVS of the drawn core.
 
-### CPU time per bench at tt
+### The drawn core
 
-Each bench is one ngspice process on one thread. The trimmed benches include two or three test-mode reads of the whole channel. The times are the cpu_s figures of the sign-off run, except where a line names another run.
+`resonator_core` (INT2 and DIF2 with their 13 output copies, C_L2 of 44 and C_C2 of 5 MIM units in a common-centroid array inside a ring of dummies) is drawn by `layout/resonator_core.tcl` and passes Magic's and KLayout's DRC and LVS with 128 devices and 16 ports. It takes 234 by 224 um and, in the same CI run, reads 52,341 um2 and 2,258 fF of extracted wiring capacitance. The run named in `layout/README.md` puts 22.7 fF of it on a2 and 211 fF on c2. The plot is `doc/plots/resonator_core.png`.
+
+### CPU time per bench
+
+Each bench is one ngspice process on one thread, and every trimmed bench includes two or three test-mode reads. The times are the cpu_s figures of the same CI run.
 
 | bench | CPU at tt | runs in CI |
 |---|---|---|
-| notch | 58 s | 12 corner conditions, 12 mismatch samples, 12 more for the planted fault |
-| thd | 191 s | 3 |
-| noise | 52 s | 3 |
-| testmode | 87 s | 3 |
-| supply | 79 s | 1 |
-| tempco | 59 s | 3 |
-| channel (with the counter in d_cosim) | 900 s (1174 s at ss_cold) | 3 |
-| ladder_stb | 712 s (signoff sim at tt, before the TIA's input capacitor) | 3 |
+| notch | 86 s (128 s a mismatch sample) | 13 at the corners, 12 mismatch samples, 12 more for the planted fault |
+| thd | 343 s | 3 |
+| noise | 92 s | 3 |
+| testmode | 181 s | 3, and 12 mismatch samples |
+| supply | 132 s | 1 |
+| tempco | 84 s | 3 |
+| channel (with the counter in d_cosim) | 1,622 s (2,504 s at ss_cold, 2,625 s at ff_hot) | 3 |
+| ladder_stb | 600 s | 3 |
+| ladder_mismatch | 379 s a sample | 12 |
+| resonator (drawn core) | 148 to 323 s | 12 |
 | tia_stb, input_stb, startup | a few seconds each | 3, 3, 6 |
 
-The whole sign-off took 27.5 minutes on 8 cores (127 CPU minutes).
+The whole of `.ci/run` took 72 minutes on 8 cores with the two configurations one after the other (sylna about 64 minutes, resonator 8). That is over the 30-minute aim, mostly because of the channel bench on the extracted core and the mismatch samples. `.ci/run` now starts the two configurations together.
 
 ## Running it
 
-The machine needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45 with its shared library, Icarus Verilog, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Python 3 with numpy, scipy, matplotlib and pytest runs the measurement code (all served by PyPI as named). `.ci/run` installs what is missing.
+The machine needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45 with its shared library, Icarus Verilog, Magic, Netgen and KLayout, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Python 3 with numpy, scipy, matplotlib and pytest runs the measurement code (all served by PyPI as named). `.ci/run` installs what is missing.
 
 ```
-make sim     # builds the netlists and the counter, runs the notch and channel benches at tt, writes doc/plots/response_tt.png
+make sim     # builds the netlists, the counter and the core's GDS, runs the notch and channel benches at tt, writes doc/plots/response_tt.png
+make layout  # draws resonator_core with Magic into build/layout/ and writes doc/plots/resonator_core.png
 make test    # builds everything and runs the measurement code's tests (CI calls this)
 ```
 
-Sign-off is `signoff run signoff/sylna.toml`, which CI runs whole after `make test`. Only a last line of SIGNOFF PASS is signed off. Until then the run ends SIGNOFF OPEN, and every row or part that is not met or not built stands in `signoff/pending` with its best figure and reason. `make review` runs the design-review benches (OTA saturation margins, OTA noise split, sampler at ss_cold).
+Sign-off is `signoff run signoff/sylna.toml` for the channel and `signoff run signoff/resonator.toml` for the drawn core, which CI runs whole after `make test`. Only a last line of SIGNOFF PASS is signed off. Until then the runs end SIGNOFF OPEN, and every row or part that is not met or not built stands in `signoff/pending` with its best figure and reason. `make review` runs the design-review benches (OTA saturation margins at the trim ends, OTA noise split, the channel's noise budget, the trim sweep at ss_cold, sampler at ss_cold). The crossing corners of `benches/crossings.toml` are run by hand (doc/crossings.md).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells as xschem schematics. `ota*`, `c2_test`, `tia`, `adc_sampler` and `squarer` are hand-drawn. `bias`, `trim` and `input_stage` are written by the scripts in `xschem/generator/`. |
+| `xschem/` | leaf cells as xschem schematics, hand-drawn except `trim`, which `xschem/generator/trim.py` writes because it is a regular array. `resonator_core` is the LVS source of the drawn core. |
+| `layout/` | `resonator_core.tcl`, the Magic script that draws the core, and the script of its plot |
 | `netlist/` | hand-written SPICE of the sections, resonator, notch and channel |
 | `rtl/` | the counter in SystemVerilog and its build for ngspice's d_cosim |
-| `benches/` | ngspice decks, and `trimmed.py`, the driver of every bench that needs a trimmed part |
+| `benches/` | ngspice decks, `trimmed.py`, the driver of every bench that needs a trimmed part, and `crossings.toml` |
 | `sylna/` | measurement code: spectra, trim search, noise, code check, the ngspice session and the trimmed benches |
 | `tests/` | pytest tests, cases written here in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked rows and the pending list |
+| `signoff/` | the sign-off configurations, the locked rows and the pending list |

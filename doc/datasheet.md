@@ -2,7 +2,7 @@
 
 SYLNA is one baseband channel of a sub-GHz SKY130 low-IF receiver. It takes the passive mixer's output current, removes a fixed spur at 2.0 MHz with a sixth-order current-mode band-stop ladder, and drives the ADC's sampling capacitor through a TIA. The ladder is the third-order 0.1 dB Chebyshev low-pass prototype taken through the low-pass-to-band-stop transform (notch at 2.0 MHz, ripple bandwidth 5.0 MHz) and simulated by signal-flow graph with nine folded OTAs and six grounded MIM capacitors. Every OTA output is a cascoded +1 or -1 copy, so the nine OTAs share two cells (`ota` and `ota_output`) and differ only in their outputs.
 
-All figures here come from schematic simulations with junction areas and estimated wire loads. The README's results table names the run behind each one.
+The middle resonator's core (INT2, DIF2, their copies, C_L2 and C_C2) is drawn, and every channel figure simulates its extracted netlist. The other cells are simulated from their schematics with junction areas and estimated wire loads. The README's results table names the run behind each figure.
 
 ## Source and operating conditions
 
@@ -34,16 +34,16 @@ Every gain, attenuation and input-referred noise figure is taken from the mixer'
 
 | block | cell | what it does |
 |---|---|---|
-| bias | `bias` | constant-gm beta multiplier (res_high_po, K=4, W=4 L=4 replica of the pair's W/L), start-up, Vgs-referenced vcm, a PTAT/R current for the test cells |
+| bias | `bias` | constant-gm beta multiplier (res_high_po, K=4, W=4 L=4 replica of the pair's W/L), start-up, vcm from a replica Vgs multiplied by 1.46, a PTAT/R current for the test cells |
 | trim | `trim` | binary-weighted mirror, tail = Iu (2.5 + code), Iu = 2 I_ref/17, the input stage's and TIA's tails switched off in test mode |
 | OTA bias lines | `ota_bias` | vbn, vbp, the cascode gates vbpc and vbnc, and gated copies for sections 1 and 3 |
-| OTA | `ota`, `ota_output`, `ota_output_gated` | NMOS pair W=2 L=2 at 10.5 uA a side, PMOS fold sources, cascoded fold diodes and cross branches, cascoded copies |
+| OTA | `ota`, `ota_output`, `ota_output_gated` | NMOS pair W=2 L=2 at 10.5 uA a side, PMOS fold sources, cascoded fold diodes and cross branches, cascoded copies, 5 kOhm res_high_po under every NMOS mirror device against flicker noise |
 | test cells | `c2_test` | gated res_high_po loss G_T = 15 uS and a weak-inversion negative-gm cell on c2 |
 | input stage | `input_stage` | regulated common gate, two matched copies into i1 and A1 |
 | TIA | `tia` | two-stage Miller, R_F = 200 kOhm res_high_po |
 | ADC sampler | `adc_sampler` | bootstrapped NMOS switch into 0.5 pF MIM |
 | squarer | `squarer` | comparator against vcm, with 8.7 to 10.6 mV of hysteresis over the corners (slow-ramp development runs, schematic) |
-| ladder | `netlist/section.spice`, `resonator.spice`, `notch.spice`, `channel.spice` | the signal-flow graph, its capacitors and the A-node dampers |
+| ladder | `netlist/section.spice`, `resonator.spice`, `notch.spice`, `channel.spice` | the signal-flow graph, its capacitors, the A-node dampers, and a 100 kOhm, 20 pF VCM filter for each end section |
 
 ## Test mode and trim
 
