@@ -94,7 +94,7 @@ Second review of the plan
    * - 1
      - high
      - A mismatched part can oscillate in the A-node loops while every row passes, because ladder_stb runs without mismatch and untrimmed.
-     - Run. ``ladder_mismatch`` steps a trimmed mismatch sample with the same stimulus as ``ladder_stb`` and reads the ripple 4.5 to 6.5 us after the step. Ten samples read 0.24 to 0.36 mV on the extracted core (run ``build/sim/rehearsal``, with the 1.1 G_T test cell, whose two other samples never started). One schematic sample of the degenerated OTA rang at 737 mV (run ``build/sim/mm_all``).
+     - Run. ``ladder_mismatch`` steps a trimmed mismatch sample with the same stimulus as ``ladder_stb`` and reads the ripple 4.5 to 6.5 us after the step. All twelve samples read 0.17 to 0.52 mV on the extracted core (the clean-clone CI run of commit cb59cc5 named in the README). One schematic sample of the degenerated OTA rang at 737 mV (run ``build/sim/mm_all``), so the extracted figures hold for these samples only.
      - ``ladder_stability_mismatch``, 12 samples in CI.
    * - 2
      - high
@@ -139,17 +139,17 @@ The first channel was measured and read again against the plan, and six more cas
    * - R15
      - high
      - The trim ran out at both ends.
-     - tail = Iu (2.5 + code) with Iu = 2 I_ref/17 (doc/failures/trim_range.md). On the extracted core tt trims to code 6, ff_hot to code 2 and ss_cold to code 14 (run ``build/sim/rehearsal_res``). ff_hot keeps two spare codes but steps 10 to 12 % there, and ss_cold keeps one. A linear mirror with two spare codes at each end and a 9 % step reaches a tail ratio of 3.38, and the corners need 3.4 to 3.6.
+     - tail = Iu (2.5 + code) with Iu = 2 I_ref/17 (doc/failures/trim_range.md). On the extracted core tt trims to code 6, ff_hot to code 2 and ss_cold to code 14 (CI run of commit cb59cc5). ff_hot keeps two spare codes but steps 10 to 12 % there, and ss_cold keeps one. A linear mirror with two spare codes at each end and a 9 % step reaches a tail ratio of 3.38, and the corners need 3.4 to 3.6.
      - ``test_code`` and the trimmed benches at every corner print their reads. Listed in signoff/pending (trim_step).
    * - R16
      - high
      - At ss_cold the notch and the oscillator parted by 15 %.
-     - The cause was not headroom. The stopband split into two nulls through a leak on the shared VCM line, which every INT and RES pair kicks with its input swing, and through the sections' bias pass device, which sits below threshold at ss_cold (doc/failures/cold_stopband_split.md and shared_vcm_split.md). Sections 1 and 3 now take VCM through 100 kOhm onto their own 20 pF, the test cell and the squarer onto 2 pF each, and the pass device is W=20. At tt the notch deepened from 54 to 112 dB (run ``build/sim/rehearsal``). The ss_cold part now trims to code 14, where the vbp sink in ota_bias leaves saturation and the oscillator falls 22.7 % below the notch, so the row stays unmet. ``ota_dc`` shows 49.7 mV for every OTA device at code 9 and 121 mV at ff_hot, code 0 (schematic).
+     - The cause was not headroom. The stopband split into two nulls through a leak on the shared VCM line, which every INT and RES pair kicks with its input swing, and through the sections' bias pass device, which sits below threshold at ss_cold (doc/failures/cold_stopband_split.md and shared_vcm_split.md). Sections 1 and 3 now take VCM through 100 kOhm onto their own 20 pF, the test cell and the squarer onto 2 pF each, and the pass device is W=20. At tt the notch deepened from 54 to 112 dB (CI run of commit cb59cc5). The ss_cold part now trims to code 14, where the vbp sink in ota_bias leaves saturation and the test-mode error reads 27.0 % (CI run of commit cb59cc5), so the row stays unmet. ``ota_dc`` shows 49.7 mV for every OTA device at code 9 and 121 mV at ff_hot, code 0 (schematic).
      - ``trim_sweep`` and ``ota_dc`` in ``make review``. ``test_frequency`` and ``notch_frequency`` (signoff/pending).
    * - R17
      - high
      - With 12 mismatch samples the trimmed notch spread over 1.65 to 2.28 MHz, and no row saw it.
-     - The project's own rows with 12 trimmed samples: notch_frequency_mismatch, test_frequency_mismatch and ladder_stability_mismatch. On the final design the notch spreads over 1.89 to 2.48 MHz (run ``build/sim/rehearsal``, 1.1 G_T test cell), so the first two stay unmet.
+     - The project's own rows with 12 trimmed samples: notch_frequency_mismatch, test_frequency_mismatch and ladder_stability_mismatch. On the final design the notch spreads over 1.89 to 2.48 MHz and the test-mode error reaches 22.5 % (CI run of commit cb59cc5), so the first two stay unmet. The ladder holds 0.52 mV at worst.
      - The three rows in ``signoff/sylna.toml``.
    * - R18
      - medium

@@ -6,4 +6,4 @@
 
 **Fix:** each OTA now has its input pair and its pins at its left end, next to its copies, and every shared track ends at its last pin. The copies onto i1, a1, i3 and a3 sit one above the other in the two rows, so each of these nodes is one metal3 line with no tracks. Inside each copy the output takes the outermost track. The A and I nodes now carry about 13 fF and a2 21.3 fF, and the bench reads -1.02 dB (build/sim/layout_notch_extracted7). That is still 0.02 dB short of the row at tt. Wider spacing and narrower tracks in the shared channels left the A-node capacitance unchanged, so the rest sits in the copies themselves.
 
-Those figures were taken with the output divided by the current into iin. From the mixer's current through 10 nF, the redrawn core with the degenerated OTA reads -0.78 dB at tt (run `build/sim/rehearsal`).
+Those figures were taken with the output divided by the current into iin. From the mixer's current through 10 nF, the redrawn core with the degenerated OTA reads -0.78 dB at tt (the clean-clone CI run of commit cb59cc5 named in the README).
