@@ -22,11 +22,11 @@ First review of the plan
      - high
      - A PMOS diode load over an NMOS pair and tail needs 1.8 to 1.9 V at ss and -40 C, so every OTA stops at 1.62 V.
      - Folded OTA with cascoded NMOS fold diodes and cascoded copies. The PMOS cascode gates sit near 0.1 V because the pfet threshold is about 1 V. Vgs-referenced vcm from the bias cell.
-     - ``ota_dc`` (``make review``) prints every device's vds - vdsat at two trim codes. On the final OTA the least margin of any OTA device is 49.7 mV at ss_cold with trim 9 (the code that corner picks), 121 mV at ff_hot with trim 0 and 122 mV at tt with trim 2 (signoff sim, schematic, runs ``build/sim/ota_dc_ss911``, ``ota_dc_ff03`` and ``ota_dc_final``). Every row runs at ss_cold.
+     - ``ota_dc`` (``make review``) prints every device's vds - vdsat at two trim codes. On the final OTA the least margin of any OTA device is 49.7 mV at ss_cold with trim 9 (the code that corner picked on the schematic; on the extracted core it picks 14, where the vbp sink of ota_bias leaves saturation), 121 mV at ff_hot with trim 0 and 122 mV at tt with trim 2 (signoff sim, schematic, runs ``build/sim/ota_dc_ss911``, ``ota_dc_ff03`` and ``ota_dc_final``). Every row runs at ss_cold.
    * - R2
      - high
      - A tanh limiter fast enough to start in 3 us settles at 217 mV on c2 and pulls the oscillator 6 to 12 % low.
-     - A gated res_high_po loss G_T of 15 uS on c2 and a weak-inversion negative-gm cell of about 1.1 G_T, biased from the PTAT/R current of the bias cell (``c2_test``). The first cut used 1.3 G_T, which left 124 mV on c2 and the oscillator 3.2 % below the notch at tt on the extracted core. 1.1 G_T gives 85 mV and 2.4 % (signoff sim testmode, tt).
+     - A gated res_high_po loss G_T of 15 uS on c2 and a weak-inversion negative-gm cell of about 1.3 G_T, biased from the PTAT/R current of the bias cell (``c2_test``). It leaves 124 mV on c2 and the oscillator 3.2 % below the notch at tt on the extracted core. 1.1 G_T gave 85 mV and 2.4 % (run ``build/sim/tm_b``) but left two of twelve mismatch samples without oscillation (a development run of the notch and ladder benches), so 1.3 G_T stays.
      - ``testmode`` rows at every corner, with the c2 amplitude printed (amp_final_mv).
    * - R3
      - high
@@ -41,7 +41,7 @@ First review of the plan
    * - R5
      - medium
      - Output conductance moves the notch away from the oscillator, so the trim centres the oscillator and not the notch.
-     - Cascoded copies, and cross branches cascoded like the copies. The oscillator sits 2.4 % below the notch at tt on the extracted core (``testmode``, signoff sim, run ``build/sim/tm_b``), so the trim target is 256 / (1 - 0.024), set by ``OSCILLATOR_OFFSET_PCT`` in ``sylna/bench.py``.
+     - Cascoded copies, and cross branches cascoded like the copies. The oscillator sits 3.2 % below the notch at tt on the extracted core (``testmode``, signoff sim, run ``build/sim/mm_ext``), so the trim target is 256 / (1 - 0.032), set by ``OSCILLATOR_OFFSET_PCT`` in ``sylna/bench.py``.
      - ``testmode`` f_error_pct and ``notch`` f_notch_mhz at every corner.
    * - R6
      - medium
