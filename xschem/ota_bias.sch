@@ -77,7 +77,7 @@ C {lab_pin.sym} 1320 -70 0 1 {name=l35 lab=vbnc}
 C {lab_pin.sym} 1280 -40 0 0 {name=l36 lab=vbnc}
 C {lab_pin.sym} 1320 -10 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 1320 -40 0 1 {name=l38 lab=vss}
-T {W/L a 28th of the cascode's, so every NMOS mirror device keeps 60 mV over vdsat at ss_cold and trim 0} 1340 -30 0 0 0.18 0.18 {}
+T {W/L a 28th of the cascode's, so every degenerated NMOS mirror device keeps 76 mV over vdsat at ss_cold and trim 2} 1340 -30 0 0 0.18 0.18 {}
 
 T {section gating} -40 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M7 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}

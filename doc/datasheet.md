@@ -2,7 +2,7 @@
 
 SYLNA is one baseband channel of a sub-GHz SKY130 low-IF receiver. It takes the passive mixer's output current, removes a fixed spur at 2.0 MHz with a sixth-order current-mode band-stop ladder, and drives the ADC's sampling capacitor through a TIA. The ladder is the third-order 0.1 dB Chebyshev low-pass prototype taken through the low-pass-to-band-stop transform (notch at 2.0 MHz, ripple bandwidth 5.0 MHz) and simulated by signal-flow graph with nine folded OTAs and six grounded MIM capacitors. Every OTA output is a cascoded +1 or -1 copy, so the nine OTAs share two cells (`ota` and `ota_output`) and differ only in their outputs.
 
-The middle resonator's core (INT2, DIF2, their copies, C_L2 and C_C2) is drawn, and every channel figure simulates its extracted netlist. The other cells are simulated from their schematics with junction areas and estimated wire loads. The README's results table names the run behind each figure.
+The middle resonator's core (INT2, DIF2, their copies, C_L2 and C_C2) is drawn, and every row in the README's results table simulates its extracted netlist. The other cells are simulated from their schematics with junction areas and estimated wire loads. The README's results table names the run behind each figure.
 
 ## Source and operating conditions
 
@@ -22,7 +22,7 @@ Every gain, attenuation and input-referred noise figure is taken from the mixer'
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iin | in | mixer current, AC-coupled, the input stage holds its own DC level |
-| out | out | TIA output, vcm +-0.3 V for a 3 uA peak input (99.8 dB re 1 V/A at 100 kHz in a development AC run of the channel at tt, schematic) |
+| out | out | TIA output, vcm +-0.3 V for a 3 uA peak input (99.7 dB re 1 V/A at 100 kHz from the mixer's current, notch bench at tt in the CI run named in the README, extracted core) |
 | hold | out | the ADC sampler's 0.5 pF held node |
 | clk32 | in | 32 MHz clock of the sampler (tracks while high) and of the counter |
 | trim3..trim0 | in | static trim code, changed only while test_en is low |
