@@ -293,10 +293,10 @@ class TrimmedChannel:
     def deck_lines(self, counter=None):
         lines = [f"SYLNA trimmed channel, {self.bench} bench"]
         lines += [f".include {path}" for path in self.includes]
-        if self.bench == "channel":
-            lines += ["", "* KLU runs the long transients of this bench about a quarter faster", ".options klu"]
-        else:
+        if self.bench == "noise":
             lines += ["", "* KLU can't run .noise", ".options sparse"]
+        else:
+            lines += ["", "* KLU runs the trim reads about a third faster", ".options klu"]
         lines += [
             "",
             "* supply",
