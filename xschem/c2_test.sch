@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Test-mode cells on c2: a gated res_high_po loss G_T and a weak-inversion negative-gm cell} -40 -420 0 0 0.3 0.3 {}
-T {iptat rises 40 % from 1.62 to 1.98 V at -40 C, so the tail ratio alone can't hold g_neg/G_T. An amplitude loop steers part of the tail instead.} -40 -385 0 0 0.22 0.22 {}
+T {At ff and -40 C iptat rises 40 % from 1.62 to 1.98 V, so the tail ratio alone can't hold g_neg/G_T. An amplitude loop steers part of the tail instead.} -40 -385 0 0 0.22 0.22 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=c2}

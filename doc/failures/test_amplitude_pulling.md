@@ -66,10 +66,12 @@ With the built cell the same decks read:
 | bench and corner | command | before | after |
 |---|---|---|---|
 | resonator, ff_hot, f_osc at -40/1.62, -40/1.98, 85/1.62, 85/1.98 | `signoff sim signoff/resonator.toml resonator --corner ff_hot -j 2 --out build/sim/res_ff_agc` | 1.830, 1.719, 1.800, 1.895 MHz (trim 2) | 1.853, 2.041, 1.806, 1.916 MHz (trim 2), row met |
-| resonator, tt, same points | `signoff sim signoff/resonator.toml resonator --corner tt -j 1 --out build/sim/res_tt_agc` | 1.943, 1.896, 1.800, 1.877 MHz (trim 6) | AFTER_RES_TT |
+| resonator, tt, same points | `signoff sim signoff/resonator.toml resonator --corner tt -j 1 --out build/sim/res_tt_agc` | 1.943, 1.896, 1.800, 1.877 MHz (trim 6) | 1.994, 2.206, 1.807, 1.891 MHz (trim 6), row met |
 | testmode, tt | `signoff sim signoff/sylna.toml testmode --corner tt --samples 0 -j 1 --out build/sim/tm_tt_agc` | f_error_pct 3.20 %, amp_error_20us_pct 0.21 %, 124 mV | f_error_pct 2.32 %, amp_error_20us_pct 0.82 %, 57.8 mV |
 | testmode, ff_hot | `signoff sim signoff/sylna.toml testmode --corner ff_hot --samples 0 -j 1 --out build/sim/tm_ff_agc` | f_error_pct 7.16 %, amp_error_20us_pct 0.14 %, 143 mV | f_error_pct 6.08 %, amp_error_20us_pct 0.40 %, 62.9 mV |
 
 The before figures come from the same commands with `_base` in place of `_agc` in the output folder, run on the parent commit. The middle resonator's core is simulated from its extraction and every other cell from its schematic.
 
 At ff_hot the oscillator still sits 6.1 % below the notch at 85 C and 1.98 V, although the amplitude now moves it by less than 1 %. The rest of that gap lies between the test-mode loop and the normal-mode notch, so test_frequency at ff_hot stays open.
+
+The amplitude no longer hides how the small-signal resonance moves with supply at the cold end. At tt and -40 C the oscillation now rises from 1.994 MHz at 1.62 V to 2.206 MHz at 1.98 V, 1.5 % inside the upper limit. ss_cold has not been run with the loop and is the corner to check next, together with the 12 mismatch samples of testmode.
