@@ -29,10 +29,10 @@ vt3 trim3 0 0
 xdut vdd 0 iin out hold clk32 test_en trim0 trim1 trim2 trim3 clk_osc c2probe channel
 
 .control
-set normalotas = ( xsection1.xint1 xsection1.xres1 xsection1.xdif1 xresonator.xint2 xresonator.xres2 xresonator.xdif2 xsection3.xint3 xsection3.xres3 xsection3.xdif3 )
-set normalouts = ( xsection1.xint1_i1 xsection1.xint1_a1 xsection1.xint1_i2 xsection1.xint1_a2 xsection1.xres1_a1 xsection1.xdif1_c1 xsection1.xdif1_i1 xsection1.xdif1_i2 xsection1.xdif1_a2 xresonator.xint2_i1 xresonator.xint2_a1 xresonator.xint2_i3 xresonator.xint2_a3 xresonator.xres2_a2 xresonator.xdif2_c2 xresonator.xdif2_a2 xresonator.xdif2_i1 xresonator.xdif2_a1 xresonator.xdif2_i3 xresonator.xdif2_a3 xsection3.xint3_i3 xsection3.xint3_a3 xsection3.xint3_i2 xsection3.xint3_a2 xsection3.xint3_out xsection3.xres3_a3 xsection3.xdif3_c3 xsection3.xdif3_i3 xsection3.xdif3_i2 xsection3.xdif3_a2 xsection3.xdif3_out )
-set testotas = ( xresonator.xint2 xresonator.xres2 xresonator.xdif2 )
-set testouts = ( xresonator.xint2_c2 xresonator.xres2_a2 xresonator.xdif2_i2 )
+set normalotas = ( xsection1.xint1 xsection1.xres1 xsection1.xdif1 xresonator.xcore.xint2 xresonator.xres2 xresonator.xcore.xdif2 xsection3.xint3 xsection3.xres3 xsection3.xdif3 )
+set normalouts = ( xsection1.xint1_i1 xsection1.xint1_a1 xsection1.xint1_i2 xsection1.xint1_a2 xsection1.xres1_a1 xsection1.xdif1_c1 xsection1.xdif1_i1 xsection1.xdif1_i2 xsection1.xdif1_a2 xresonator.xcore.xint2_i1 xresonator.xcore.xint2_a1 xresonator.xcore.xint2_i3 xresonator.xcore.xint2_a3 xresonator.xres2_a2 xresonator.xcore.xdif2_c2 xresonator.xcore.xdif2_a2 xresonator.xcore.xdif2_i1 xresonator.xcore.xdif2_a1 xresonator.xcore.xdif2_i3 xresonator.xcore.xdif2_a3 xsection3.xint3_i3 xsection3.xint3_a3 xsection3.xint3_i2 xsection3.xint3_a2 xsection3.xint3_out xsection3.xres3_a3 xsection3.xdif3_c3 xsection3.xdif3_i3 xsection3.xdif3_i2 xsection3.xdif3_a2 xsection3.xdif3_out )
+set testotas = ( xresonator.xcore.xint2 xresonator.xres2 xresonator.xcore.xdif2 )
+set testouts = ( xresonator.xcore.xint2_c2 xresonator.xres2_a2 xresonator.xcore.xdif2_i2 )
 set pcore = ( xm1 xm2 xm6 xm7 xm12 xm15 xm18 xm19 )
 set ncore = ( xm3 xm4 xm5 xm8 xm9 xm10 xm11 xm13 xm14 xm16 xm17 )
 set pout = ( xm1 xm2 )
