@@ -123,19 +123,19 @@ C {lab_pin.sym} 1740 -260 0 0 {name=l64 lab=vcm}
 C {lab_pin.sym} 1780 -230 0 1 {name=l65 lab=rs}
 C {lab_pin.sym} 1780 -260 0 1 {name=l66 lab=vss}
 T {same as M14, gate on vcm} 1800 -250 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1360 -140 0 0 {name=M16 L=20 W=0.42 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -140 0 0 {name=M16 L=20 W=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 -170 0 1 {name=l67 lab=rs}
 C {lab_pin.sym} 1340 -140 0 0 {name=l68 lab=iptat}
 C {lab_pin.sym} 1380 -110 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1380 -140 0 1 {name=l70 lab=vss}
-T {8 units, about 0.4 uA. A small current gives rs a high impedance, so C1 holds it over a cycle and M15 carries less as the swing grows.} 1400 -130 0 0 0.18 0.18 {}
+T {8 units, about 0.45 uA. A small current gives rs a high impedance, so C1 holds it over a cycle and M15 carries less as the swing grows. W=0.5 because the ss model of an nfet at W=0.42 L=20 finds no operating point at 27 C.} 1400 -130 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -20 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1360 -50 0 0 {name=l71 lab=rs}
 C {lab_pin.sym} 1360 10 0 0 {name=l72 lab=vss}
 T {2.9 pF, a time constant near 0.3 us on rs} 1380 -30 0 0 0.18 0.18 {}
 
 T {reference and integrator} 2100 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 -140 0 0 {name=M17 L=20 W=0.42 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -140 0 0 {name=M17 L=20 W=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -170 0 1 {name=l73 lab=pr}
 C {lab_pin.sym} 2140 -140 0 0 {name=l74 lab=iptat}
 C {lab_pin.sym} 2180 -110 0 1 {name=l75 lab=vss}
