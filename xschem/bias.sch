@@ -393,7 +393,7 @@ N 3620 440 3760 440 {lab=vss}
 C {lab_pin.sym} 3760 440 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 3580 440 0 0 {name=l120 lab=vn}
 T {strong pull-down once vn is up} 3860 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3600 660 0 0 {name=MS3 L=0.5 W=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3600 660 0 0 {name=MS3 L=0.5 W=16 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -407,7 +407,7 @@ C {lab_pin.sym} 3620 720 0 1 {name=l122 lab=vss}
 N 3620 660 3760 660 {lab=vss}
 C {lab_pin.sym} 3760 660 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 3580 660 0 0 {name=l124 lab=vq}
-T {and once vq is up} 3860 650 0 0 0.2 0.2 {}
+T {and once vq is up. vq sits in weak inversion, and at -40 C and 1.98 V a W=4 device sank less than the pull-up} 3860 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3600 880 0 0 {name=MS4 L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
