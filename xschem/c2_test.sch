@@ -155,8 +155,13 @@ C {lab_pin.sym} 2580 -260 0 1 {name=l84 lab=vdd}
 T {same as M18} 2600 -250 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 -20 0 0 {name=C2 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2560 -50 0 0 {name=l85 lab=agc}
-C {lab_pin.sym} 2560 10 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 2560 10 0 0 {name=l86 lab=agz}
 T {2 pF. Smaller values let the 2 MHz ripple on agc steer the tail, larger ones slow the settling past 10 us.} 2580 -30 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 2900 -20 0 0 {name=R3 W=0.35 L=540 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2900 -50 0 0 {name=l95 lab=agz}
+C {lab_pin.sym} 2900 10 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 2880 -20 0 0 {name=l97 lab=vss}
+T {about 0.5 MOhm. Its zero with C2 damps the loop, which rang for 20 us at ss_cold with C2 alone.} 2920 -30 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2560 140 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2580 110 0 1 {name=l87 lab=agc}
 C {lab_pin.sym} 2540 140 0 0 {name=l88 lab=run}
