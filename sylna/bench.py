@@ -34,7 +34,8 @@ CHANNEL_PINS = (
 # trim conditions and characterisation
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-OSCILLATOR_OFFSET_PCT = -3.2
+# oscillator against notch at tt on the extracted core (testmode, run build/sim/g4_testmode_tt)
+OSCILLATOR_OFFSET_PCT = -2.4
 TRIM_EXPONENT = 0.4
 
 # clocks and test mode
