@@ -68,6 +68,7 @@ review: all
 	signoff sim $(CONFIG) noise_budget --corner tt
 	signoff sim $(CONFIG) sampler --corner ss_cold
 	signoff sim $(CONFIG) trim_sweep --corner ss_cold --schematic --out $(BUILD)/sim/trim_sweep
+	signoff sim $(CONFIG) bias_dc --corner tt,ss_cold,ff_hot --at temp=-40,27,85 --at vdd=1.62,1.98 --out $(BUILD)/sim/bias_dc
 
 clean:
 	rm -rf $(BUILD)

@@ -161,3 +161,48 @@ Crossings of the corners
 ------------------------
 
 Each block's shortest bench was run once at the crossings of the specification's ranges (doc/crossings.md). The TIA lost its margin at low codes, which R18 mends. At ff devices, 85 C and 1.62 V the PMOS cascode of the output copies sits 20 mV into triode at code 0, which is listed in signoff/pending. The trimmed benches of the whole channel were not run at the crossings.
+
+Findings on the trimmed channel
+-------------------------------
+
+These came out of the corners once the drawn core was in the channel. ``build/sim/...`` runs are ``signoff sim`` runs of the named bench on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - The test-mode oscillator ran at 90 to 142 mV on c2, beyond the OTAs' linear range, and its frequency fell with amplitude. The drawn core missed oscillation_frequency at ff_hot (1.719 MHz at -40 C and 1.98 V).
+     - An amplitude loop in ``c2_test`` steers part of the negative-gm tail, and a 0.5 MOhm zero under its integrator damps it (doc/failures/test_amplitude_pulling.md). The amplitude settles at 51 to 64 mV. ``testmode`` reads 2.42 % at tt, 2.18 % at ff_hot and 8.21 % at ss_cold, with amp_error_20us_pct at 0.7 % or less (runs ``build/sim/g4_testmode_*``).
+     - ``test_frequency``, ``test_amplitude``, ``oscillation_frequency``. ss_cold stays in signoff/pending.
+   * - F2
+     - high
+     - At -40 C and 1.98 V the bias start-up stayed on at every corner, and I_ref rose 14 % and iptat 52 % from 1.62 V. The cold notch at 1.98 V was the channel's highest (2.29 MHz at tt).
+     - The start-up's pull-down on vq is W=16 (doc/failures/bias_startup_cold.md). I_ref now moves 3.9 % and iptat 4.3 % over the supply at -40 C (run ``build/sim/g3_bias_dc``), and the tt notch at -40 C and 1.98 V reads 2.175 MHz (run ``build/sim/g3_notch_tt``).
+     - ``bias_dc`` over temperature and supply in ``make review``, ``bias_startup``, ``notch_frequency``.
+   * - F3
+     - medium
+     - The section tail line vbn_s carried the input swing of section 1's OTAs into every section, and at ss_cold the stopband split in two from code 10 up.
+     - Sections 1 and 3 take vbn_s through 100 kOhm onto their own 20 pF (doc/failures/vbp_sink_headroom.md, which also records why the fold sources and not the vbp sink run out at ss_cold).
+     - ``trim_sweep`` at ss_cold in ``make review``, ``notch_frequency``.
+   * - F4
+     - medium
+     - With the amplitude loop every bench at ss stopped in its first trim read, because the kit's ss nfet model at W=0.42 L=20 has no operating point at 27 C.
+     - The detector tail and its reference are W=0.5 L=20 (doc/failures/ss_nfet_no_operating_point.md).
+     - Every trimmed bench at ss_cold.
+   * - F5
+     - medium
+     - At ss_cold, -40 C and 1.62 V the ladder loses 1.57 dB at 8 MHz, because DIF1 and DIF3 lead at 8 MHz.
+     - Three attempts are recorded in doc/failures/passband_8m.md. A lag on the differentiators' c inputs meets the row at every corner but moves the ss_cold notch below 1.76 MHz at 85 C, so none is kept.
+     - ``passband_8m`` (signoff/pending).
+   * - F6
+     - medium
+     - At ss_cold the part trims to code 14, where the OTAs' fold sources cannot carry the tail within 1.62 V at -40 C. The oscillator sits 8 % below the notch there, and the drawn core runs at 1.69 to 1.73 MHz at 85 C.
+     - Not mended. It needs an OTA that fits 1.62 V at -40 C with 1.5 bias units in its fold sources, or a trim centre that leaves ss_cold lower codes.
+     - ``test_frequency`` and ``oscillation_frequency`` (signoff/pending), ``ota_dc`` in ``make review``.

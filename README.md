@@ -81,7 +81,7 @@ make layout  # draws resonator_core with Magic into build/layout/ and writes doc
 make test    # builds everything and runs the measurement code's tests (CI calls this)
 ```
 
-Sign-off is `signoff run signoff/sylna.toml` for the channel and `signoff run signoff/resonator.toml` for the drawn core, which CI runs whole after `make test`. Only a last line of SIGNOFF PASS is signed off. Until then the runs end SIGNOFF OPEN, and every row or part that is not met or not built stands in `signoff/pending` with its best figure and reason. `make review` runs the design-review benches (OTA saturation margins at the trim ends, OTA noise split, the channel's noise budget, the trim sweep at ss_cold, sampler at ss_cold). The crossing corners of `benches/crossings.toml` are run by hand (doc/crossings.md).
+Sign-off is `signoff run signoff/sylna.toml` for the channel and `signoff run signoff/resonator.toml` for the drawn core, which CI runs whole after `make test`. Only a last line of SIGNOFF PASS is signed off. Until then the runs end SIGNOFF OPEN, and every row or part that is not met or not built stands in `signoff/pending` with its best figure and reason. `make review` runs the design-review benches (OTA saturation margins at the trim ends, OTA noise split, the channel's noise budget, the trim sweep at ss_cold, sampler at ss_cold, the bias over temperature and supply). The crossing corners of `benches/crossings.toml` are run by hand (doc/crossings.md).
 
 ## Layout of the repository
 

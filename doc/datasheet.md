@@ -38,16 +38,16 @@ Every gain, attenuation and input-referred noise figure is taken from the mixer'
 | trim | `trim` | binary-weighted mirror, tail = Iu (2.5 + code), Iu = 2 I_ref/17, the input stage's and TIA's tails switched off in test mode |
 | OTA bias lines | `ota_bias` | vbn, vbp, the cascode gates vbpc and vbnc, and gated copies for sections 1 and 3 |
 | OTA | `ota`, `ota_output`, `ota_output_gated` | NMOS pair W=2 L=2 at 10.5 uA a side, PMOS fold sources, cascoded fold diodes and cross branches, cascoded copies, 5 kOhm res_high_po under every NMOS mirror device against flicker noise |
-| test cells | `c2_test` | gated res_high_po loss G_T = 15 uS and a weak-inversion negative-gm cell on c2 |
+| test cells | `c2_test` | gated res_high_po loss G_T = 15 uS, a weak-inversion negative-gm pair on c2, and an amplitude loop that steers part of the pair's tail |
 | input stage | `input_stage` | regulated common gate, two matched copies into i1 and A1 |
 | TIA | `tia` | two-stage Miller, R_F = 200 kOhm res_high_po |
 | ADC sampler | `adc_sampler` | bootstrapped NMOS switch into 0.5 pF MIM |
 | squarer | `squarer` | comparator against vcm, with 8.7 to 10.6 mV of hysteresis over the corners (slow-ramp development runs, schematic) |
-| ladder | `netlist/section.spice`, `resonator.spice`, `notch.spice`, `channel.spice` | the signal-flow graph, its capacitors, the A-node dampers, and a 100 kOhm, 20 pF VCM filter for each end section |
+| ladder | `netlist/section.spice`, `resonator.spice`, `notch.spice`, `channel.spice` | the signal-flow graph, its capacitors, the A-node dampers, and a 100 kOhm, 20 pF filter for each end section on VCM and on the tail line vbn_s |
 
 ## Test mode and trim
 
-With test_en high the tails of sections 1 and 3, the input stage and the TIA are off. DIF2's outputs to c2 and A2 are parked and two test outputs, INT2 to c2 and DIF2 to i2, close C_L2 and C_C2 into a two-integrator loop at the resonator's frequency. The loss G_T and the negative-gm cell set the growth and the amplitude by their ratio, which holds over trim because both follow 1/R of res_high_po. The G_T divider sits near 1.15 V rather than at the rest point of the loop, so the rise of test_en releases c2 from a defined offset.
+With test_en high the tails of sections 1 and 3, the input stage and the TIA are off. DIF2's outputs to c2 and A2 are parked and two test outputs, INT2 to c2 and DIF2 to i2, close C_L2 and C_C2 into a two-integrator loop at the resonator's frequency. The loss G_T and the negative-gm pair set the growth. The pair's tail is half of iptat plus a steered part of up to 1.9 iptat, and a detector on c2 with a 2 pF integrator steers that part so that the amplitude settles near 55 mV, inside the OTAs' linear range. A fixed tail let the swing grow to 140 mV at -40 C and 1.98 V, which pulled the oscillator 13 % low (doc/failures/test_amplitude_pulling.md). In normal mode the integrator is preset, so every start begins with most of the steered current in the pair. The G_T divider sits near 1.15 V rather than at the rest point of the loop, so the rise of test_en releases c2 from a defined offset.
 
 The counter waits 640 clk32 cycles after each rise of test_en, then counts clk32 cycles over 16 synchronised clk_osc periods. A window of 1023 cycles with no 17th edge gives code 1023 with done, so a dead oscillator never reads as a fast part. test_en low clears done.
 

@@ -66,3 +66,5 @@ The smaller levers, each from the development deck at ss_cold, -40 C and 1.62 V,
 ## Status
 
 Not met. The design is unchanged, and passband_8m stays in `signoff/pending`. The lever that works is the lag on the differentiators' c inputs. A matching lag on DIF2's read of c2 might let the resonator's zero move with the sections' zeros, but c2 is read inside resonator_core, so that is a change of the drawn core and was not tried. Note that the tt and ff_hot points at 85 C and 1.62 V keep only 0.04 and 0.06 dB of margin today.
+
+The operating-point failure of c2_test at ss is mended since (ss_nfet_no_operating_point.md). With it and the start-up fix of bias_startup_cold.md, the notch bench reads -1.47 dB at ss_cold, -40 C and 1.62 V, -0.96 dB at tt and -0.94 dB at ff_hot, both at 85 C and 1.62 V (runs `build/sim/g5_notch_ss_cold`, `g5_notch_tt` and `g5_notch_ff_hot`).
