@@ -144,12 +144,12 @@ The first channel was measured and read again against the plan, and six more cas
    * - R16
      - high
      - At ss_cold the notch and the oscillator parted by 15 %.
-     - The cause was not headroom. The stopband split into two nulls through a leak on the shared VCM line, which every INT and RES pair kicks with its input swing, and through the sections' bias pass device, which sits below threshold at ss_cold (doc/failures/cold_stopband_split.md and shared_vcm_split.md). Sections 1 and 3 now take VCM through 100 kOhm onto their own 20 pF, the test cell and the squarer onto 2 pF each, and the pass device is W=20. At tt the notch deepened from 54 to 112 dB (CI run of commit cb59cc5). The ss_cold part now trims to code 14, where the vbp sink in ota_bias leaves saturation and the test-mode error reads 27.0 % (CI run of commit cb59cc5), so the row stays unmet. ``ota_dc`` shows 49.7 mV for every OTA device at code 9 and 121 mV at ff_hot, code 0 (schematic).
+     - The cause was not headroom. The stopband split into two nulls through a leak on the shared VCM line, which every INT and RES pair kicks with its input swing, and through the sections' bias pass device, which sits below threshold at ss_cold (doc/failures/cold_stopband_split.md and shared_vcm_split.md). Sections 1 and 3 now take VCM through 100 kOhm onto their own 20 pF, the test cell and the squarer onto 2 pF each, and the pass device is W=20. At tt the notch deepened from 54 to 112 dB (CI run of commit cb59cc5). The ss_cold part now trims to code 14, where the vbp sink in ota_bias leaves saturation and the test-mode error reads 27.0 % (CI run of commit cb59cc5), so the row stays unmet. With F1 to F4 it reads 8.2 % (CI run of commit 7aa17a8). ``ota_dc`` shows 49.7 mV for every OTA device at code 9 and 121 mV at ff_hot, code 0 (schematic).
      - ``trim_sweep`` and ``ota_dc`` in ``make review``. ``test_frequency`` and ``notch_frequency`` (signoff/pending).
    * - R17
      - high
      - With 12 mismatch samples the trimmed notch spread over 1.65 to 2.28 MHz, and no row saw it.
-     - The project's own rows with 12 trimmed samples: notch_frequency_mismatch, test_frequency_mismatch and ladder_stability_mismatch. On the final design the notch spreads over 1.89 to 2.48 MHz and the test-mode error reaches 22.5 % (CI run of commit cb59cc5), so the first two stay unmet. The ladder holds 0.52 mV at worst.
+     - The project's own rows with 12 trimmed samples: notch_frequency_mismatch, test_frequency_mismatch and ladder_stability_mismatch. On the final design the notch spreads over 1.89 to 2.48 MHz and the test-mode error reaches 22.5 % (CI run of commit cb59cc5), so the first two stay unmet. With the amplitude loop and the start-up fix (F1, F2) they read 1.63 to 2.27 MHz and 19.1 % (CI run of commit 7aa17a8). The ladder holds 0.52 mV at worst.
      - The three rows in ``signoff/sylna.toml``.
    * - R18
      - medium
@@ -179,7 +179,7 @@ These came out of the corners once the drawn core was in the channel. ``build/si
    * - F1
      - high
      - The test-mode oscillator ran at 90 to 142 mV on c2, beyond the OTAs' linear range, and its frequency fell with amplitude. The drawn core missed oscillation_frequency at ff_hot (1.719 MHz at -40 C and 1.98 V).
-     - An amplitude loop in ``c2_test`` steers part of the negative-gm tail, and a 0.5 MOhm zero under its integrator damps it (doc/failures/test_amplitude_pulling.md). The amplitude settles at 51 to 64 mV. ``testmode`` reads 2.42 % at tt, 2.18 % at ff_hot and 8.21 % at ss_cold, with amp_error_20us_pct at 0.7 % or less (runs ``build/sim/g4_testmode_*``).
+     - An amplitude loop in ``c2_test`` steers part of the negative-gm tail, and a 0.5 MOhm zero under its integrator damps it (doc/failures/test_amplitude_pulling.md). The amplitude settles at 51 to 64 mV. ``testmode`` reads 2.42 % at tt, 2.18 % at ff_hot and 8.21 % at ss_cold, with amp_error_20us_pct at 0.7 % or less (CI run of commit 7aa17a8). The drawn core now meets oscillation_frequency at tt (1.80 to 2.09 MHz) and ff_hot (1.79 to 1.95 MHz) in the same run.
      - ``test_frequency``, ``test_amplitude``, ``oscillation_frequency``. ss_cold stays in signoff/pending.
    * - F2
      - high

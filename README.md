@@ -14,36 +14,36 @@ The trimmed response at tt, from the notch bench of the CI run named under Resul
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit cb59cc5, whose `signoff run signoff/sylna.toml` and `signoff run signoff/resonator.toml` left their tables in `build/signoff/*/spec/table.md`. The middle resonator's core is simulated from its Magic extraction, and every other cell from its schematic with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. Where a row holds over several conditions, the worst value is given with the condition that made it.
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 7aa17a8, whose `signoff run signoff/sylna.toml` and `signoff run signoff/resonator.toml` left their tables in `build/signoff/*/spec/table.md`. The middle resonator's core is simulated from its Magic extraction, and every other cell from its schematic with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. Where a row holds over several conditions, the worst value is given with the condition that made it.
 
 | row | limit | tt, 27 C, 1.8 V | worst | worst at | met |
 |---|---|---|---|---|---|
-| attenuation at 2.0 MHz after trim | >= 30 dB | 111.7 dB | 50.7 dB | ss_cold, -40 C, 1.98 V | yes |
-| attenuation, 12 mismatch samples | >= 30 dB | | 54.8 dB | tt, sample 7 | yes |
-| notch frequency after trim | 1.76 to 2.24 MHz | 2.001 MHz | 1.721 to 2.293 MHz | ss_cold 85 C 1.98 V, tt -40 C 1.98 V | no |
-| notch frequency, 12 mismatch samples | 1.76 to 2.24 MHz | | 1.894 to 2.478 MHz | tt, sample 10 | no |
+| attenuation at 2.0 MHz after trim | >= 30 dB | 111.7 dB | 57.6 dB | ss_cold, 85 C, 1.98 V | yes |
+| attenuation, 12 mismatch samples | >= 30 dB | | 56.0 dB | tt, sample 2 | yes |
+| notch frequency after trim | 1.76 to 2.24 MHz | 1.996 MHz | 1.781 to 2.227 MHz | ss_cold 85 C 1.62 V, ss_cold -40 C 1.62 V | yes |
+| notch frequency, 12 mismatch samples | 1.76 to 2.24 MHz | | 1.626 to 2.268 MHz | tt, samples 10 and 3 | no |
 | gain at 0.5 MHz against 100 kHz, from the mixer | +-1 dB | 0.00 dB | -0.12 dB | ff_hot, 85 C, 1.62 V | yes |
-| gain at 8 MHz against 100 kHz, from the mixer | +-1 dB | -0.78 dB | -1.47 dB | ss_cold, -40 C, 1.62 V | no |
-| THD, 3 uA peak at 700 kHz, sampled output | <= 1 % | 0.12 % | 0.43 % | ss_cold | yes |
-| input-referred noise at 700 kHz, .noise | <= 15 pA/rtHz | 30.9 pA/rtHz | 30.9 pA/rtHz | tt | no |
-| folded noise with the 32 MHz sampler (estimate from .noise) | none | 36.4 pA/rtHz | 39.6 pA/rtHz | ff_hot | |
-| test-mode frequency against the notch | <= 3 % | 3.2 % | 27.0 % | ss_cold | no |
-| test-mode frequency, 12 mismatch samples | <= 3 % | | 22.5 % | tt, sample 10 | no |
-| test-mode amplitude at 20 us against final | <= 10 % | 0.21 % | 0.21 % | tt | yes |
-| code against 16 counted periods | <= 1 count | 0.40 | 0.67 | ss_cold | yes |
+| gain at 8 MHz against 100 kHz, from the mixer | +-1 dB | -0.76 dB | -1.47 dB | ss_cold, -40 C, 1.62 V | no |
+| THD, 3 uA peak at 700 kHz, sampled output | <= 1 % | 0.15 % | 0.46 % | ss_cold | yes |
+| input-referred noise at 700 kHz, .noise | <= 15 pA/rtHz | 31.0 pA/rtHz | 31.0 pA/rtHz | tt | no |
+| folded noise with the 32 MHz sampler (estimate from .noise) | none | 36.7 pA/rtHz | 39.9 pA/rtHz | ff_hot | |
+| test-mode frequency against the notch | <= 3 % | 2.42 % | 8.21 % | ss_cold | no |
+| test-mode frequency, 12 mismatch samples | <= 3 % | | 19.1 % | tt, sample 10 | no |
+| test-mode amplitude at 20 us against final | <= 10 % | 0.26 % | 0.70 % | ss_cold | yes |
+| code against 16 counted periods | <= 1 count | 0.09 | 0.69 | ff_hot | yes |
 | supply current, test mode off | <= 1.1 mA | 0.79 mA | | tt only | yes |
 | TIA phase margin into the sampler, all 16 codes | >= 45 deg | 69.5 deg | 64.8 deg | ss_cold | yes |
 | input stage phase margin with the mixer, all 16 codes | >= 45 deg | 50.0 deg | 47.5 deg | ff_hot | yes |
 | ladder ripple 20 to 25 us after a 1 uA step, trimmed | <= 1 mV | 0.027 mV | 0.080 mV | ss_cold | yes |
-| ladder ripple 4.5 to 6.5 us after the step, 12 mismatch samples | <= 1 mV | | 0.52 mV | tt, sample 10 | yes |
+| ladder ripple 4.5 to 6.5 us after the step, 12 mismatch samples | <= 1 mV | | 0.52 mV | tt, sample 8 | yes |
 | reference current after a supply ramp | >= 4 uA | 10.0 uA | 6.23 uA | ss_cold, 1 and 100 us ramps | yes |
-| channel rejection, trimmed through the counter, at typical | >= 30 dB | 73.3 dB | | tt only | yes |
-| channel rejection at every corner | >= 30 dB | 73.3 dB | 61.0 dB | ff_hot | yes |
-| drawn core: oscillation after a one-point trim (signoff/resonator.toml) | 1.76 to 2.24 MHz | 1.80 to 1.94 MHz over the supply and temperature ends | 1.50 MHz | ss_cold, 85 C, 1.62 V | no |
+| channel rejection, trimmed through the counter, at typical | >= 30 dB | 76.3 dB | | tt only | yes |
+| channel rejection at every corner | >= 30 dB | 76.3 dB | 68.9 dB | ss_cold | yes |
+| drawn core: oscillation after a one-point trim (signoff/resonator.toml) | 1.76 to 2.24 MHz | 1.80 to 2.09 MHz over the supply and temperature ends | 1.69 MHz | ss_cold, 85 C, 1.98 V | no |
 | model against transistors | <= 3 % | not built | | | no |
 | counter bench, reset test and flow | 0 | not built | | | no |
 | stretch: attenuation at typical | >= 40 dB | 111.7 dB | | tt only | yes |
-| stretch: notch spread over temperature | <= 6 % | 4.9 % | 8.6 % | ss_cold | no |
+| stretch: notch spread over temperature | <= 6 % | 7.1 % | 11.8 % | ss_cold | no |
 
 Every row that is not met stands in `signoff/pending` with its reason and the notes that record the attempts on it. Both planted faults are caught: INT1's +i2 sign fails the attenuation row, and two C_C2 units left off their track fail LVS of the drawn core.
 
@@ -57,19 +57,19 @@ Each bench is one ngspice process on one thread, and every trimmed bench include
 
 | bench | CPU at tt | runs in CI |
 |---|---|---|
-| notch | 86 s (128 s a mismatch sample) | 13 at the corners, 12 mismatch samples, 12 more for the planted fault |
-| thd | 343 s | 3 |
-| noise | 92 s | 3 |
-| testmode | 181 s | 3, and 12 mismatch samples |
-| supply | 132 s | 1 |
-| tempco | 84 s | 3 |
-| channel (with the counter in d_cosim) | 1,622 s (2,504 s at ss_cold, 2,625 s at ff_hot) | 3 |
-| ladder_stb | 600 s | 3 |
-| ladder_mismatch | 379 s a sample | 12 |
-| resonator (drawn core) | 148 to 323 s | 12 |
+| notch | 67 s at 27 C, 77 to 87 s at the ends (79 s a mismatch sample on average, 115 s at most) | 13 at the corners, 12 mismatch samples, 12 more for the planted fault |
+| thd | 229 s | 3 |
+| noise | 67 s | 3 |
+| testmode | 103 s (121 s a mismatch sample on average) | 3, and 12 mismatch samples |
+| supply | 102 s | 1 |
+| tempco | 63 s | 3 |
+| channel (with the counter in d_cosim) | 1,391 s (1,787 s at ss_cold, 1,842 s at ff_hot) | 3 |
+| ladder_stb | 491 s | 3 |
+| ladder_mismatch | 175 s a sample on average | 12 |
+| resonator (drawn core) | 113 to 262 s a point | 12 |
 | tia_stb, input_stb, startup | a few seconds each | 3, 3, 6 |
 
-The whole of `.ci/run` took 72 minutes on 8 cores with the two configurations one after the other (sylna about 64 minutes, resonator 8). That is over the 30-minute aim, mostly because of the channel bench on the extracted core and the mismatch samples. `.ci/run` now starts the two configurations together.
+The whole of `.ci/run` took 2,822 s (47 minutes) on 8 cores, with the two configurations started together. That is over the 30-minute aim. The channel bench at ff_hot alone takes 31 minutes of one core, because its three trim reads and its rejection measurement run the 32 MHz clock into the counter and the sampler, which doubled the time points of a 6 us development transient (11,012 against 5,824 without the clock). Its three corners run beside the rest, so CI can't end much before it.
 
 ## Running it
 
