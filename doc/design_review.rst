@@ -204,5 +204,5 @@ These came out of the corners once the drawn core was in the channel. ``build/si
    * - F6
      - medium
      - At ss_cold the part trims to code 14, where the OTAs' fold sources cannot carry the tail within 1.62 V at -40 C. The oscillator sits 8 % below the notch there, and the drawn core runs at 1.69 to 1.73 MHz at 85 C.
-     - Not mended. It needs an OTA that fits 1.62 V at -40 C with 1.5 bias units in its fold sources, or a trim centre that leaves ss_cold lower codes.
+     - Not mended. At 85 C the same part runs out of room on the PMOS side instead. vbpc follows vdd while the output copies sit at vcm, so the output cascodes leave saturation at 1.62 V and the fold sources at 1.98 V, and at 1.62 V no vbpc serves both (doc/failures/ota_headroom_hot.md). It needs a vbpc that follows vcm and about 100 mV more room in the OTA's copy stack, or a trim centre that leaves ss_cold lower codes.
      - ``test_frequency`` and ``oscillation_frequency`` (signoff/pending), ``ota_dc`` in ``make review``.
