@@ -35,6 +35,19 @@ Two development runs put a resistor between vdd and M4's source, with M4 widened
 
 The fold sources recover at 1.98 V, but the output cascodes lose the same amount, so neither is kept. A supply-following vbpc cannot serve an output that sits at vcm.
 
+A third development run halved the fold sources' degeneration (10 to 5 kOhm in `ota`, with the replica's R1 and R4 in `ota_bias` halved alike) and left M4 as it is. The decks are the same, and the sweep's test-mode frequencies are on the schematic at code 14.
+
+| point | fold source | fold cascode | output cascode | notch | oscillator |
+|---|---|---|---|---|---|
+| ss, 85 C, 1.98 V, 10 kOhm (today) | -96 mV | 228 mV | 139 mV | 1.820 MHz | 1.918 MHz |
+| ss, 85 C, 1.98 V, 5 kOhm | 48 mV | 201 mV | 139 mV | 1.950 MHz | 2.058 MHz |
+| ss, 85 C, 1.62 V, 10 kOhm (today) | 76 mV | 107 mV | -174 mV | 1.857 MHz | 1.939 MHz |
+| ss, 85 C, 1.62 V, 5 kOhm | 64 mV | 15 mV | -174 mV | 1.898 MHz | 1.975 MHz |
+| ss, -40 C, 1.62 V, 5 kOhm | 78 mV | 256 mV | 56 mV | 2.229 MHz | 2.235 MHz |
+| tt, 27 C, 1.8 V, 5 kOhm | 111 mV | 367 mV | 184 mV | 2.041 MHz | 2.187 MHz |
+
+At 1.98 V the fold sources come back into saturation and both frequencies rise 7 %, so the fold sources cost about that much at ss and 85 C today. At 1.62 V the output cascodes do not move, and the frequencies rise only 2 %. Half the degeneration also lets more of the fold sources' noise through, and `input_noise` is already open. The OTA sits inside the drawn core, so the change needs the layout redrawn. Neither the noise nor the layout was done, so it is not kept. Putting the same 5 kOhm together with M4 at W=2.4 brought the output cascodes at 1.62 V up to -77 mV, but it put the fold sources back to -81 mV at 1.98 V.
+
 ## What it needs
 
-vbpc should follow vcm plus the cascode's own vdsat, not vdd, and ss, 85 C and 1.62 V at code 14 needs about 100 mV more room in the copy stack than it has. That means less degeneration drop or wider sources and cascodes in the OTA (which changes the drawn core), or a trim centre that leaves the ss_cold part at a lower code. None of this is built yet. oscillation_frequency in signoff/resonator.toml stays in signoff/pending.
+vbpc should follow vcm plus the cascode's own vdsat, not vdd, and ss, 85 C and 1.62 V at code 14 needs about 100 mV more room in the copy stack than it has. That means less degeneration drop or wider sources and cascodes in the OTA (which changes the drawn core), or a trim centre that leaves the ss_cold part at a lower code. The third attempt shows that 5 kOhm of degeneration would cover the 1.98 V end. The 1.62 V end also needs a vbpc that follows vcm. None of this is built yet. oscillation_frequency in signoff/resonator.toml stays in signoff/pending.
