@@ -44,7 +44,7 @@ A third development run halved the fold sources' degeneration (10 to 5 kOhm in `
 | ss, 85 C, 1.62 V, 10 kOhm (today) | 76 mV | 107 mV | -174 mV | 1.857 MHz | 1.939 MHz |
 | ss, 85 C, 1.62 V, 5 kOhm | 64 mV | 15 mV | -174 mV | 1.898 MHz | 1.975 MHz |
 | ss, -40 C, 1.62 V, 5 kOhm | 78 mV | 256 mV | 56 mV | 2.229 MHz | 2.235 MHz |
-| tt, 27 C, 1.8 V, 5 kOhm | 111 mV | 367 mV | 184 mV | 2.041 MHz | 2.187 MHz |
+| tt, 27 C, 1.8 V, 5 kOhm | 184 mV | 367 mV | 169 mV | 2.041 MHz | 2.187 MHz |
 
 At 1.98 V the fold sources come back into saturation and both frequencies rise 7 %, so the fold sources cost about that much at ss and 85 C today. At 1.62 V the output cascodes do not move, and the frequencies rise only 2 %. Half the degeneration also lets more of the fold sources' noise through, and `input_noise` is already open. The OTA sits inside the drawn core, so the change needs the layout redrawn. Neither the noise nor the layout was done, so it is not kept. Putting the same 5 kOhm together with M4 at W=2.4 brought the output cascodes at 1.62 V up to -77 mV, but it put the fold sources back to -81 mV at 1.98 V.
 
