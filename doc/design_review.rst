@@ -203,6 +203,6 @@ These came out of the corners once the drawn core was in the channel. ``build/si
      - ``passband_8m`` (signoff/pending).
    * - F6
      - medium
-     - At ss_cold the part trims to code 14, where the OTAs' fold sources cannot carry the tail within 1.62 V at -40 C. The oscillator sits 8 % below the notch there, and the drawn core runs at 1.69 to 1.73 MHz at 85 C.
-     - Not mended. At 85 C the same part runs out of room on the PMOS side instead. vbpc follows vdd while the output copies sit at vcm, so the output cascodes leave saturation at 1.62 V and the fold sources at 1.98 V, and at 1.62 V no vbpc serves both (doc/failures/ota_headroom_hot.md). It needs a vbpc that follows vcm and about 100 mV more room in the OTA's copy stack, or a trim centre that leaves ss_cold lower codes.
+     - At ss_cold the part trims to code 14. At -40 C and 1.62 V the oscillator sits 8 % below the notch, and the drawn core runs at 1.69 to 1.73 MHz at 85 C (CI run of commit 7aa17a8). At -40 C the vbp sink of ota_bias is in triode and the fold sources carry less than 1.5 bias units (doc/failures/vbp_sink_headroom.md). The schematic sweep there shows every OTA device at least 47 mV from triode and the oscillator above the notch (run ``build/sim/h1_ts_ss_cold_-40_1.62``), so the cold gap on the drawn part is not explained yet.
+     - Not mended. At 85 C the part runs out of room on the PMOS side. vbpc follows vdd while the output copies sit at vcm, so the output cascodes leave saturation at 1.62 V and the fold sources at 1.98 V, and at 1.62 V no vbpc serves both (doc/failures/ota_headroom_hot.md). It needs a vbpc that follows vcm and about 100 mV more room in the OTA's copy stack, or a trim centre that leaves ss_cold lower codes.
      - ``test_frequency`` and ``oscillation_frequency`` (signoff/pending), ``ota_dc`` in ``make review``.

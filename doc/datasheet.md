@@ -47,7 +47,7 @@ Every gain, attenuation and input-referred noise figure is taken from the mixer'
 
 ## Test mode and trim
 
-With test_en high the tails of sections 1 and 3, the input stage and the TIA are off. DIF2's outputs to c2 and A2 are parked and two test outputs, INT2 to c2 and DIF2 to i2, close C_L2 and C_C2 into a two-integrator loop at the resonator's frequency. The loss G_T and the negative-gm pair set the growth. The pair's tail is half of iptat plus a steered part of up to 1.9 iptat, and a detector on c2 with a 2 pF integrator steers that part so that the amplitude settles near 55 mV, inside the OTAs' linear range. A fixed tail let the swing grow to 140 mV at -40 C and 1.98 V, which pulled the oscillator 13 % low (doc/failures/test_amplitude_pulling.md). In normal mode the integrator is preset, so every start begins with most of the steered current in the pair. The G_T divider sits near 1.15 V rather than at the rest point of the loop, so the rise of test_en releases c2 from a defined offset.
+With test_en high the tails of sections 1 and 3, the input stage and the TIA are off. DIF2's outputs to c2 and A2 are parked and two test outputs, INT2 to c2 and DIF2 to i2, close C_L2 and C_C2 into a two-integrator loop at the resonator's frequency. The loss G_T and the negative-gm pair set the growth. The pair's tail is half of iptat plus a steered part of up to 1.9 iptat, and a detector on c2 with a 2 pF integrator steers that part so that the amplitude settles inside the OTAs' linear range, at 51 to 64 mV over the corners (testmode, extracted core, CI run of commit 7aa17a8). A fixed tail let the swing grow to 142 mV at ff, -40 C and 1.98 V, which pulled the oscillator 13 % low (development decks on the schematic cells, doc/failures/test_amplitude_pulling.md). A 0.5 MOhm zero under the integrator keeps the loop from ringing at ss_cold. In normal mode the integrator is preset, so every start begins with most of the steered current in the pair. The G_T divider sits near 1.15 V rather than at the rest point of the loop, so the rise of test_en releases c2 from a defined offset.
 
 The counter waits 640 clk32 cycles after each rise of test_en, then counts clk32 cycles over 16 synchronised clk_osc periods. A window of 1023 cycles with no 17th edge gives code 1023 with done, so a dead oscillator never reads as a fast part. test_en low clears done.
 

@@ -75,3 +75,7 @@ The before figures come from the same commands with `_base` in place of `_agc` i
 At ff_hot the oscillator still sits 6.1 % below the notch at 85 C and 1.98 V, although the amplitude now moves it by less than 1 %. The rest of that gap lies between the test-mode loop and the normal-mode notch, so test_frequency at ff_hot stays open.
 
 The amplitude no longer hides how the small-signal resonance moves with supply at the cold end. At tt and -40 C the oscillation now rises from 1.994 MHz at 1.62 V to 2.206 MHz at 1.98 V, 1.5 % inside the upper limit. ss_cold has not been run with the loop and is the corner to check next, together with the 12 mismatch samples of testmode.
+
+## Since
+
+The ss_cold run came after this note and needed two more changes. Every ss bench first stopped at its operating point, because M16 and M17 at W=0.42 L=20 hit a gap in the ss model (ss_nfet_no_operating_point.md). They are now W=0.5. Then the loop rang for about 20 us at ss_cold, -40 C and 1.62 V, and amp_error_20us_pct read 11.8 % (run `build/sim/g2_testmode_ss_cold`). A 0.5 MOhm res_high_po (R3) under C2 adds a zero, and a development transient at code 14 then read 0.7 %. With the vbn_s filters of vbp_sink_headroom.md as well, the CI run of commit 7aa17a8 reads f_error_pct 2.42 % at tt, 2.18 % at ff_hot and 8.21 % at ss_cold, and amp_error_20us_pct 0.70 % at worst. The resonator bench meets oscillation_frequency at tt and ff_hot in that run and misses it at ss_cold, 85 C (ota_headroom_hot.md).
