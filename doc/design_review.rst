@@ -165,7 +165,7 @@ Each block's shortest bench was run once at the crossings of the specification's
 Findings on the trimmed channel
 -------------------------------
 
-These came out of the corners once the drawn core was in the channel. ``build/sim/...`` runs are ``signoff sim`` runs of the named bench on the extracted core.
+These came out of the corners once the drawn core was in the channel. ``build/sim/...`` runs are ``signoff sim`` runs of the named bench, on the extracted core unless they say schematic. ``bias_dc`` holds no part of the core.
 
 .. list-table::
    :header-rows: 1
@@ -178,12 +178,12 @@ These came out of the corners once the drawn core was in the channel. ``build/si
      - Covered by
    * - F1
      - high
-     - The test-mode oscillator ran at 90 to 142 mV on c2, beyond the OTAs' linear range, and its frequency fell with amplitude. The drawn core missed oscillation_frequency at ff_hot (1.719 MHz at -40 C and 1.98 V).
+     - The test-mode oscillator ran at up to 142 mV on c2, beyond the OTAs' linear range, and its frequency fell with amplitude (development decks at ff on the schematic cells, doc/failures/test_amplitude_pulling.md). The drawn core missed oscillation_frequency at ff_hot (1.719 MHz at -40 C and 1.98 V).
      - An amplitude loop in ``c2_test`` steers part of the negative-gm tail, and a 0.5 MOhm zero under its integrator damps it (doc/failures/test_amplitude_pulling.md). The amplitude settles at 51 to 64 mV. ``testmode`` reads 2.42 % at tt, 2.18 % at ff_hot and 8.21 % at ss_cold, with amp_error_20us_pct at 0.7 % or less (CI run of commit 7aa17a8). The drawn core now meets oscillation_frequency at tt (1.80 to 2.09 MHz) and ff_hot (1.79 to 1.95 MHz) in the same run.
      - ``test_frequency``, ``test_amplitude``, ``oscillation_frequency``. ss_cold stays in signoff/pending.
    * - F2
      - high
-     - At -40 C and 1.98 V the bias start-up stayed on at every corner, and I_ref rose 14 % and iptat 52 % from 1.62 V. The cold notch at 1.98 V was the channel's highest (2.29 MHz at tt).
+     - At -40 C and 1.98 V the bias start-up stayed on at every corner, and I_ref rose 14 % and iptat 52 % from 1.62 V. The cold notch at 1.98 V was the channel's highest (2.29 MHz at tt, CI run of commit cb59cc5).
      - The start-up's pull-down on vq is W=16 (doc/failures/bias_startup_cold.md). I_ref now moves 3.9 % and iptat 4.3 % over the supply at -40 C (run ``build/sim/g3_bias_dc``), and the tt notch at -40 C and 1.98 V reads 2.175 MHz (run ``build/sim/g3_notch_tt``).
      - ``bias_dc`` over temperature and supply in ``make review``, ``bias_startup``, ``notch_frequency``.
    * - F3

@@ -69,7 +69,7 @@ Each bench is one ngspice process on one thread, and every trimmed bench include
 | resonator (drawn core) | 113 to 262 s a point | 12 |
 | tia_stb, input_stb, startup | a few seconds each | 3, 3, 6 |
 
-The whole of `.ci/run` took 2,822 s (47 minutes) on 8 cores, with the two configurations started together. That is over the 30-minute aim. The channel bench at ff_hot alone takes 31 minutes of one core, because its three trim reads and its rejection measurement run the 32 MHz clock into the counter and the sampler, which doubled the time points of a 6 us development transient (11,012 against 5,824 without the clock). Its three corners run beside the rest, so CI can't end much before it.
+The whole of `.ci/run` took 2,822 s (47 minutes) on 8 cores, with the two configurations started together. That is over the 30-minute aim. The channel bench at ff_hot alone takes 31 minutes of one core, because its three trim reads and its rejection measurement run the 32 MHz clock. In a 6 us development transient the clock into the counter doubled the time points (11,012 against 5,824 without it). The sampler's share was not measured apart. Its three corners run beside the rest, so CI can't end much before it.
 
 ## Running it
 
