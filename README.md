@@ -45,7 +45,7 @@ Every figure below comes from one `bash .ci/run` on a clean clone of commit 7aa1
 | stretch: attenuation at typical | >= 40 dB | 111.7 dB | | tt only | yes |
 | stretch: notch spread over temperature | <= 6 % | 7.1 % | 11.8 % | ss_cold | no |
 
-Every row that is not met stands in `signoff/pending` with its reason and the notes that record the attempts on it. Both planted faults are caught: INT1's +i2 sign fails the attenuation row, and two C_C2 units left off their track fail LVS of the drawn core.
+Every row that is not met stands in `signoff/pending` with its reason and the notes that record the attempts on it. The stretch row on the temperature spread is the exception. A stretch row gates nothing, and `signoff run` prints it as a note and refuses a pending row under which nothing fails, so it stands here and in doc/failures/ota_headroom_hot.md. Both planted faults are caught: INT1's +i2 sign fails the attenuation row, and two C_C2 units left off their track fail LVS of the drawn core.
 
 ### The drawn core
 
