@@ -51,8 +51,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 sim: all
 	signoff sim $(CONFIG) notch --corner tt --at temp=27 --at vdd=1.8 --samples 0 --out $(BUILD)/sim/notch
 	signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(BUILD)/sim/channel
-	$(PYTHON) benches/response.py $(BUILD)/sim/notch/spec/notch/tt_temp_27.0_vdd_1.8/response.csv \
-	    --out doc/plots/response_tt.png
+	$(PYTHON) benches/plots.py response tt=$(BUILD)/sim/notch/spec/notch/tt_temp_27.0_vdd_1.8/response.csv \
+	    --title "SYLNA channel, trimmed, tt (extracted core)" --out doc/plots/response_tt.png
 
 test: all
 	$(PYTHON) -m pytest -q
