@@ -7,6 +7,7 @@ import sys
 
 CORNERS = ("slow", "fast")
 HEADING = re.compile(r"^== (\S+) (max|min)$")
+CONSTRAINTS = "== constraints"
 ROW = re.compile(r"^(\S+)\s+(-?\d+(?:\.\d+)?)$")
 ROUTE_KEY = "detailedroute__route__drc_errors"
 
@@ -20,8 +21,19 @@ def read_slack(text):
     tables = {}
     current = None
     ended = False
+    problems = None
     for line in text.splitlines():
         line = line.strip()
+        if line == CONSTRAINTS:
+            if problems is not None:
+                raise ReportError("constraint check printed twice")
+            problems = []
+            current = CONSTRAINTS
+            continue
+        if current == CONSTRAINTS and not line.startswith("== "):
+            if line:
+                problems.append(line)
+            continue
         if line == "== end":
             ended = True
             current = None
@@ -42,6 +54,10 @@ def read_slack(text):
 
     if not ended:
         raise ReportError("slack report ends early")
+    if problems is None:
+        raise ReportError("no constraint check in the slack report")
+    if problems:
+        raise ReportError("constraint check: " + " ".join(problems))
     worst = {}
     for key, slacks in tables.items():
         if not slacks:

@@ -10,6 +10,15 @@ read_spef $::env(RESULTS_DIR)/6_final.spef
 read_sdc $::env(COUNTER_SDC)
 set_propagated_clock [all_clocks]
 
+# An unclocked input or an untimed endpoint would leave paths out of the slack.
+sta::redirect_string_begin
+check_setup -verbose
+set problems [string trim [sta::redirect_string_end]]
+puts "== constraints"
+if {$problems ne ""} {
+    puts $problems
+}
+
 set paths $::env(REPORTS_DIR)/counter_paths.rpt
 file delete $paths
 foreach corner $::env(CORNERS) {

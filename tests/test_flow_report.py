@@ -20,7 +20,7 @@ def table(corner, check, rows):
 
 
 def report(tables):
-    return "".join(tables) + "== end\n"
+    return "== constraints\n" + "".join(tables) + "== end\n"
 
 
 def test_known_answer():
@@ -66,6 +66,8 @@ def test_violations_counted():
     SLACK.replace("== fast min", "== fast max"),
     "\n".join(line for line in SLACK.splitlines() if not line.startswith("== fast")) ,
     SLACK.replace("clk32                                  22.3623", "Error: STA-0562"),
+    SLACK.replace("== constraints\n", ""),
+    SLACK.replace("== constraints\n", "== constraints\nWarning: There is 1 unconstrained endpoint.\n  osc_sync[0]$_DFF_PN0_/D\n"),
     SLACK.replace("asynchronous                            4.9991\nclk32                                   0.8047\n", ""),
     "",
 ])
