@@ -141,11 +141,10 @@ module counter_tb;
         end
     endtask
 
-    // one read from a test_en rise; expected < 0 takes the code from the
-    // period the bench measures on clk_osc
+    // One read from a rise of test_en. A negative expected code means the
+    // code is judged against the period that the bench measures on clk_osc.
     task automatic read_and_check(int expected);
-        bit  seen;
-        real ideal;
+        bit seen;
 
         if (test_en !== 1'b0) begin
             set_test_en(1'b0);
@@ -205,7 +204,7 @@ module counter_tb;
 
     real frequencies[] = '{1.76, 2.0, 2.24};
     real offsets[] = '{0.4, 8.3, 15.2, 23.9, 30.8};
-    real extremes[] = '{0.53, 0.75, 1.0, 4.0, 8.0, 10.0};
+    real extremes[] = '{0.54, 0.75, 1.0, 4.0, 8.0, 12.0};
     real slow[] = '{0.5, 0.45, 0.3};
 
     initial begin
@@ -233,7 +232,9 @@ module counter_tb;
                 end_scenario();
             end
 
-        // ends of the code range
+        // Ends of the code range. Below about 0.532 MHz the 17th edge can miss
+        // the window, depending on where the first edge falls. Above 16 MHz
+        // clk_osc is high or low for less than a clk32 cycle and edges are lost.
         foreach (extremes[i]) begin
             begin_scenario($sformatf("%0.2f MHz", extremes[i]));
             run_osc(extremes[i], offsets[i % offsets.size()]);
