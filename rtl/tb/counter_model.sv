@@ -49,41 +49,39 @@ module counter_model (
 
     // one read from the start edge; aborted when test_en has fallen
     task automatic read_code(output bit aborted);
-        int first_edge;
-        int periods;
+        int  first_edge;
+        int  periods;
+        bit  counted;
 
         aborted = 1'b0;
-        for (int cycle = 0; cycle < SETTLE_CYCLES; cycle++) begin
+        for (int cycle = 0; cycle < SETTLE_CYCLES && !aborted; cycle++) begin
             tick();
-            if (!enabled()) begin
-                aborted = 1'b1;
-                return;
-            end
+            aborted = !enabled();
         end
 
         first_edge = -1;
         periods = 0;
-        for (int cycle = 0; cycle < WINDOW_CYCLES; cycle++) begin
+        counted = 1'b0;
+        for (int cycle = 0; cycle < WINDOW_CYCLES && !aborted && !counted; cycle++) begin
             tick();
-            if (!enabled()) begin
-                aborted = 1'b1;
-                return;
-            end
-            if (osc_rose()) begin
+            aborted = !enabled();
+            if (!aborted && osc_rose()) begin
                 if (first_edge < 0)
                     first_edge = cycle;
                 else
                     periods++;
                 if (periods == PERIODS) begin
                     code = 10'(cycle - first_edge);
-                    done = 1'b1;
-                    return;
+                    counted = 1'b1;
                 end
             end
         end
 
-        code = 10'(WINDOW_CYCLES);
-        done = 1'b1;
+        if (!aborted) begin
+            if (!counted)
+                code = 10'(WINDOW_CYCLES);
+            done = 1'b1;
+        end
     endtask
 
     always begin : reader

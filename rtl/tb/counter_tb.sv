@@ -163,20 +163,16 @@ module counter_tb;
         checks++;
         if (!seen) begin
             fail("done never rose");
-            return;
-        end
-        if (expected >= 0) begin
+        end else if (expected >= 0) begin
             if (code !== 10'(expected))
                 fail($sformatf("code %0d, expected %0d", code, expected));
-            return;
-        end
-        if (osc_edges < PERIODS + 1) begin
+        end else if (osc_edges < PERIODS + 1) begin
             fail($sformatf("only %0d clk_osc edges in the read", osc_edges));
-            return;
+        end else begin
+            ideal = PERIODS * (osc_last_edge - osc_first_edge) / (osc_edges - 1) / CLK_PERIOD;
+            if ($isunknown(code) || (code - ideal) >= 1.001 || (ideal - code) >= 1.001)
+                fail($sformatf("code %0d for %0.3f clk32 cycles in 16 periods", code, ideal));
         end
-        ideal = PERIODS * (osc_last_edge - osc_first_edge) / (osc_edges - 1) / CLK_PERIOD;
-        if ($isunknown(code) || (code - ideal) >= 1.001 || (ideal - code) >= 1.001)
-            fail($sformatf("code %0d for %0.3f clk32 cycles in 16 periods", code, ideal));
     endtask
 
     task automatic expect_idle();
