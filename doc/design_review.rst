@@ -206,3 +206,48 @@ These came out of the corners once the drawn core was in the channel. ``build/si
      - At ss_cold the part trims to code 14. At -40 C and 1.62 V the oscillator sits 8 % below the notch, and the drawn core runs at 1.69 to 1.73 MHz at 85 C (CI run of commit 7aa17a8). At -40 C the vbp sink of ota_bias is in triode and the fold sources carry less than 1.5 bias units (doc/failures/vbp_sink_headroom.md). The schematic sweep there shows every OTA device at least 47 mV from triode and the oscillator above the notch (run ``build/sim/h1_ts_ss_cold_-40_1.62``), so the cold gap on the drawn part is not explained yet.
      - Not mended. At 85 C the part runs out of room on the PMOS side. vbpc follows vdd while the output copies sit at vcm, so the output cascodes leave saturation at 1.62 V and the fold sources at 1.98 V, and at 1.62 V no vbpc serves both (doc/failures/ota_headroom_hot.md). It needs a vbpc that follows vcm and about 100 mV more room in the OTA's copy stack, or a trim centre that leaves ss_cold lower codes.
      - ``test_frequency`` and ``oscillation_frequency`` (signoff/pending), ``ota_dc`` in ``make review``.
+
+Review of the drawn channel
+---------------------------
+
+The channel with its drawn core (commit 5fe6343) was run again from a clean clone and read against the revised plan. Each case below gives what is built for it in this design and the test or run that covers it. Cases whose fix belongs to the OTA's headroom and noise work say so plainly and name the pending rows that hold them open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R19
+     - high
+     - CI took 47 to 50 minutes on 8 cores, and the channel bench was one serial ngspice run of 1,391 to 1,842 s per corner, so its ss_cold and ff_hot runs alone set about 31 minutes.
+     - R19FIX
+     - CI's wall time and each bench's CPU time in the README, from the run named there.
+   * - R20
+     - high
+     - The A-node rule read the damping off the admittance's real part. With each loop OTA's excess phase, the node's equation s C_A (gm + s C_A) + 2 gm^2 = 0 reaches Q of 5 at 15 degrees, and a DIF2 +A2 copy 10 % stronger than RES2 takes most of the margin left.
+     - R20FIX
+     - ``ladder_stability`` at every corner, ``ladder_stability_mismatch`` on 12 trimmed samples, and the model bench's Q figures.
+   * - R21
+     - high
+     - With 0.25 V of degeneration at 3.3 uA the fold diode is a 100 kOhm node, and at ss, -40 C and 1.62 V the tone's peak lifts its gate to 1.23 V, so a vbpc referred to VCM can't serve the fold cascodes too.
+     - Not built yet. The OTA still has one vbpc line that follows vdd and 5 kOhm under each NMOS mirror device. The fold cascodes' own line and the VCM-referred vbpc belong to the headroom work on the OTA.
+     - ``ota_dc`` and ``trim_sweep`` in ``make review``. oscillation_frequency and crossing_ff_hot_low stay in signoff/pending.
+   * - R22
+     - medium
+     - The plan still described a tanh limiter, which would settle at 52 to 106 mV at 85 C and swing each DIF2 fold side past a 3.3 uA bias.
+     - The amplitude loop in ``c2_test`` is what is built, and the datasheet describes it. DIF2 keeps its 5.25 uA fold sides in this design. The fold side's peak is not printed yet.
+     - ``testmode`` at every corner prints amp_final_mv. R22AMP
+   * - R23
+     - high
+     - Current mismatch and flicker both scale as gm_eff^2/(W L), so degeneration at a held pole improves copy mismatch only about 1.45 times, while each section's zero must track the resonator's within about 2 % (one sigma).
+     - R23FIX
+     - notch_frequency_mismatch and test_frequency_mismatch on 12 trimmed samples (signoff/pending), and the model's zero sigmas.
+   * - R24
+     - medium
+     - At tt the trimmed notch shows nulls at 1.996 and 2.043 MHz while the oscillator reads 1.948 MHz, and no figure said which zero is where.
+     - R24FIX
+     - The model bench's zero figures at every corner.
