@@ -1,0 +1,279 @@
+"""Block simulations that feed the model, one ngspice session per corner."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from .. import MeasurementError, finite_number
+from ..ngspice import Session
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# OTA roles: each output is (sign, gate), gate None for a plain copy, else the
+# line that turns a gated copy on ("run" in normal mode, "test_en" in test mode)
+ROLES = {
+    "int1": [(-1, None), (-1, None), (+1, None), (+1, None)],
+    "res": [(-1, None)],
+    "dif1": [(+1, None), (-1, None), (+1, None), (+1, None)],
+    "int2": [(-1, None), (-1, None), (+1, None), (+1, None), (+1, "test_en")],
+    "dif2": [(+1, "run"), (+1, "run"), (-1, None), (-1, None), (+1, None), (+1, None), (+1, "test_en")],
+    "int3": [(-1, None), (-1, None), (-1, None), (-1, None), (+1, None)],
+    "dif3": [(+1, None), (-1, None), (-1, None), (-1, None), (+1, None)],
+}
+
+# output copies driven from their output, to read their admittance
+LOAD_COPIES = {
+    "plain_plus": (+1, None),
+    "plain_minus": (-1, None),
+    "gated_run": (+1, "run"),
+    "gated_test": (+1, "test_en"),
+}
+
+# capacitor geometries of the ladder, the core's unit and the dampers (um)
+MIM_SIZES = {"c_c": 78.81, "c_l": 30.51, "core_unit": 11.99, "damper": 5.6}
+DAMPER_LENGTH = 17.2
+
+AC_START = 100e3
+AC_STOP = 100e6
+AC_POINTS_PER_DECADE = 20
+REFERENCE = 100e3
+PHASE_AT = 2e6
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+TEMPERATURES = (-40.0, 27.0, 85.0)
+
+
+class BlockError(MeasurementError):
+    """A block simulation failed or gave a figure that can't be used."""
+
+
+def _gate_lines(gate):
+    return ("run", "test_en") if gate == "run" else ("test_en", "run")
+
+
+def copy_line(name, out, sign, gate, prefix):
+    gp, gn = (f"{prefix}_gp1", f"{prefix}_gn2") if sign < 0 else (f"{prefix}_gp2", f"{prefix}_gn1")
+    if gate is None:
+        return f"x{name} vdd 0 {out} {gp} {gn} vbpc vbnc ota_output"
+    on, off = _gate_lines(gate)
+    return f"x{name} vdd 0 {out} {gp} {gn} vbpc vbnc {on} {off} ota_output_gated"
+
+
+def deck_lines(header, cells):
+    lines = [
+        "SYLNA model block simulations",
+        f".include {Path(header).resolve()}",
+        f".include {Path(cells).resolve()}",
+        "",
+        "* supply, test mode and trim",
+        f"vsupply vdd 0 dc {TRIM_VDD:g}",
+        "vtest test_en 0 dc 0",
+    ]
+    lines += [f"vtrim{bit} trim{bit} 0 dc 0" for bit in range(4)]
+    lines += [
+        "",
+        "* temperature check, carries no current",
+        "vtemperature temperature 0 dc 0",
+        "rtemperature temperature 0 1k",
+        "",
+        "* bias, trim mirror and OTA bias lines as in the channel",
+        "xbias vdd 0 vcm iref isq iptat bias",
+        "viref iref iref_in dc 0",
+        "xtrim vdd 0 trim0 trim1 trim2 trim3 test_en iref_in t_ota t_in t_tia trim",
+        "vtail t_ota vbn dc 0",
+        "xotabias vdd 0 test_en run vbn vbp vbn_s vbp_s vbpc vbnc ota_bias",
+        "",
+        "* testbench copy of VCM for the terminations, so they do not load the bias cell",
+        "evcm vcmx 0 vcm 0 1",
+    ]
+
+    # one OTA per role, driven at its positive input, each copy into a 0 V ammeter at VCM
+    for role, outputs in ROLES.items():
+        lines += ["", f"* {role}"]
+        lines.append(f"x{role} vdd 0 {role}_p {role}_n vbn vbp vbpc vbnc {role}_gn1 {role}_gn2 {role}_gp1 {role}_gp2 ota")
+        lines.append(f"v{role}_p {role}_p vcmx dc 0 ac 1")
+        lines.append(f"v{role}_n {role}_n vcmx dc 0")
+        for index, (sign, gate) in enumerate(outputs):
+            name = f"{role}_o{index}"
+            lines.append(copy_line(name, name, sign, gate, role))
+            lines.append(f"v{name} {name} vcmx dc 0")
+
+    # the negative input, for its capacitance
+    lines += [
+        "",
+        "* an OTA driven at its negative input",
+        "xinn vdd 0 inn_p inn_n vbn vbp vbpc vbnc inn_gn1 inn_gn2 inn_gp1 inn_gp2 ota",
+        "vinn_p inn_p vcmx dc 0",
+        "vinn_n inn_n vcmx dc 0 ac 1",
+        copy_line("inn_o0", "inn_o0", -1, None, "inn"),
+        "vinn_o0 inn_o0 vcmx dc 0",
+    ]
+
+    # output admittance of each kind of copy
+    lines += ["", "* copies driven at their outputs"]
+    lines.append("xload vdd 0 vcmx vcmx vbn vbp vbpc vbnc load_gn1 load_gn2 load_gp1 load_gp2 ota")
+    for kind, (sign, gate) in LOAD_COPIES.items():
+        lines.append(copy_line(f"load_{kind}", f"load_{kind}", sign, gate, "load"))
+        lines.append(f"vload_{kind} load_{kind} vcmx dc 0 ac 1")
+
+    # capacitors and dampers
+    lines += ["", "* one capacitor of each size, and the A-node damper"]
+    for name, size in MIM_SIZES.items():
+        lines.append(f"vmim_{name} mim_{name} 0 dc 0 ac 1")
+        lines.append(f"xmim_{name} mim_{name} 0 sky130_fd_pr__cap_mim_m3_1 W={size} L={size} MF=1 m=1")
+    lines += [
+        "vdamper damper vcmx dc 0 ac 1",
+        f"xrdamper damper damper_mid 0 sky130_fd_pr__res_high_po W=0.35 L={DAMPER_LENGTH} mult=1 m=1",
+        f"xcdamper damper_mid 0 sky130_fd_pr__cap_mim_m3_1 W={MIM_SIZES['damper']} L={MIM_SIZES['damper']} MF=1 m=1",
+    ]
+
+    # c2's own load: the test cell and the squarer
+    lines += [
+        "",
+        "* c2 with its test cell and the squarer",
+        "vc2 c2 vcmx dc 0 ac 1",
+        "xc2test vdd 0 c2 vcmx iptat test_en run c2_test",
+        "xsquarer vdd 0 c2 vcmx test_en isq clk_osc squarer",
+        ".end",
+    ]
+    return lines
+
+
+def _branch(session, name):
+    return np.asarray(session.vector(f"{name}#branch"), dtype=complex)
+
+
+class BlockBench:
+    """The bias chain, one OTA per role and the passive parts, in one session."""
+
+    def __init__(self, header, cells, folder):
+        self.folder = Path(folder)
+        deck = self.folder / "model_blocks.sp"
+        deck.write_text("\n".join(deck_lines(header, cells)) + "\n")
+        self.session = Session()
+        self.session.load(deck.read_text().splitlines())
+
+    def _set(self, temp, vdd, trim, test):
+        commands = [f"option temp={temp:g}", f"alter vsupply dc={vdd:g}", f"alter vtest dc={vdd if test else 0.0:g}"]
+        commands += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0.0:g}" for bit in range(4)]
+        for command in commands:
+            self.session.command(command)
+
+    def _check_temp(self, temp):
+        lines = self.session.command("print @rtemperature[temp]")
+        for line in lines:
+            match = re.search(r"=\s*([-+0-9.eE]+)", line)
+            if match and abs(float(match.group(1)) - temp) < 1e-6:
+                return
+        raise BlockError(f"the devices did not take temperature {temp:g} C: {' '.join(lines)}")
+
+    def measure(self, temp, vdd, trim, test):
+        """Every block figure at one temperature, supply, trim code and mode."""
+        self._set(temp, vdd, trim, test)
+        self.session.command("destroy all")
+        self.session.command("op")
+        self._check_temp(temp)
+        tail = float(np.real(_branch(self.session, "vtail")[0]))
+        iref = float(np.real(_branch(self.session, "viref")[0]))
+        vcm = float(np.real(self.session.vector("vcm")[0]))
+        if not (tail > 0 and iref > 0):
+            raise BlockError(f"bias chain dead at {temp:g} C, {vdd:g} V, trim {trim}: tail {tail:g} A, iref {iref:g} A")
+
+        self.session.command("destroy all")
+        self.session.command(f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}")
+        freq = np.real(self.session.vector("frequency"))
+
+        roles = {}
+        for role, outputs in ROLES.items():
+            copies = [_branch(self.session, f"v{role}_o{index}") for index in range(len(outputs))]
+            admittance = -_branch(self.session, f"v{role}_p")
+            roles[role] = {"copies": copies, "input": admittance}
+        inn = -_branch(self.session, "vinn_n")
+        loads = {kind: -_branch(self.session, f"vload_{kind}") for kind in LOAD_COPIES}
+        mims = {name: -_branch(self.session, f"vmim_{name}") for name in MIM_SIZES}
+        damper = -_branch(self.session, "vdamper")
+        c2_load = -_branch(self.session, "vc2")
+        for name, values in [("c2 load", c2_load), ("damper", damper)] + list(mims.items()):
+            if not np.all(np.isfinite(values)):
+                raise BlockError(f"{name} admittance is not finite")
+        return {
+            "freq": freq, "tail": tail, "iref": iref, "vcm": vcm, "roles": roles, "inn": inn,
+            "loads": loads, "mims": mims, "damper": damper, "c2_load": c2_load,
+        }
+
+
+def _at(freq, values, frequency):
+    """Complex value at one frequency, interpolated in log frequency."""
+    x = np.log(freq)
+    target = math.log(frequency)
+    return complex(np.interp(target, x, values.real), np.interp(target, x, values.imag))
+
+
+def capacitance(freq, admittance, frequency=PHASE_AT):
+    value = _at(freq, admittance, frequency)
+    return value.imag / (2 * math.pi * frequency)
+
+
+def conductance(freq, admittance, frequency=REFERENCE):
+    return _at(freq, admittance, frequency).real
+
+
+def copy_figures(freq, current, sign):
+    """gm at 100 kHz and the copy's excess delay from its phase at 2 MHz."""
+    low = _at(freq, current, REFERENCE) * sign
+    high = _at(freq, current, PHASE_AT) * sign
+    if not (low.real > 0 and abs(low.imag) < 0.2 * low.real):
+        raise BlockError(f"copy gm at {REFERENCE:g} Hz is {low:.4g}, expected a positive real value with sign {sign:+d}")
+    phase = -math.atan2(high.imag, high.real)
+    return abs(low), phase / (2 * math.pi * PHASE_AT), math.degrees(phase)
+
+
+def count_core_capacitance(cells, size=MIM_SIZES["core_unit"]):
+    """MIM units and extracted wiring capacitance of the drawn core, by node."""
+    text = Path(cells).read_text()
+    match = re.search(r"^\.subckt\s+resonator_core\b(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise BlockError(f"{cells} holds no resonator_core")
+    units = {}
+    wiring = {}
+    for line in match.group(1).splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0][0] in "Xx" and any("cap_mim_m3_1" in field for field in fields):
+            widths = [float(field.split("=")[1]) for field in fields if field.lower().startswith("w=")]
+            if not widths or abs(widths[0] - size) > 1e-6:
+                raise BlockError(f"core capacitor of unexpected size: {line}")
+            if fields[2] not in ("vss", "0"):
+                raise BlockError(f"core capacitor not grounded: {line}")
+            if fields[1] not in ("vss", "0"):
+                units[fields[1]] = units.get(fields[1], 0) + 1
+        elif fields[0][0] in "Cc" and len(fields) >= 4:
+            value = _spice_number(fields[3])
+            for node in fields[1:3]:
+                if node not in ("vss", "0"):
+                    wiring[node] = wiring.get(node, 0.0) + value
+    return units, wiring
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def _spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip(), re.IGNORECASE)
+    if match is None:
+        raise BlockError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+def section_capacitors(path):
+    """Ladder capacitor sizes of the end sections as {node: width}."""
+    sizes = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("xc") and "cap_mim_m3_1" in line:
+            width = [float(field.split("=")[1]) for field in fields if field.startswith("W=")][0]
+            sizes[fields[1]] = width
+    return sizes
