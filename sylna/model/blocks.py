@@ -40,6 +40,7 @@ AC_STOP = 100e6
 AC_POINTS_PER_DECADE = 20
 REFERENCE = 100e3
 PHASE_AT = 2e6
+FIT_AT = 100e6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 TEMPERATURES = (-40.0, 27.0, 85.0)
@@ -220,14 +221,19 @@ def conductance(freq, admittance, frequency=REFERENCE):
     return _at(freq, admittance, frequency).real
 
 
-def copy_figures(freq, current, sign):
-    """gm at 100 kHz and the copy's excess delay from its phase at 2 MHz."""
+def copy_figures(freq, current, sign, high=FIT_AT):
+    """gm at 100 kHz, and a pole and a delay that give the copy's droop and phase at high."""
     low = _at(freq, current, REFERENCE) * sign
-    high = _at(freq, current, PHASE_AT) * sign
     if not (low.real > 0 and abs(low.imag) < 0.2 * low.real):
         raise BlockError(f"copy gm at {REFERENCE:g} Hz is {low:.4g}, expected a positive real value with sign {sign:+d}")
-    phase = -math.atan2(high.imag, high.real)
-    return abs(low), phase / (2 * math.pi * PHASE_AT), math.degrees(phase)
+    gm = abs(low)
+    top = _at(freq, current, high) * sign
+    droop = abs(top) / gm
+    pole = high / math.sqrt(1 / droop**2 - 1) if droop < 0.999 else None
+    phase = -math.atan2(top.imag, top.real)
+    if pole is not None:
+        phase -= math.atan(high / pole)
+    return gm, phase / (2 * math.pi * high), pole
 
 
 def count_core_capacitance(cells, size=MIM_SIZES["core_unit"]):

@@ -76,10 +76,10 @@ class Ladder:
 
     def copy_gain(self, name, index, s):
         copy = self.parameters["otas"][name]["copies"][index]
-        gm = copy["gm"]
+        gain = copy["gm"] * np.exp(-s * copy["delay"])
         if copy.get("pole") is not None:
-            return gm / (1 + s / (2 * math.pi * copy["pole"]))
-        return gm * np.exp(-s * copy["delay"])
+            gain /= 1 + s / (2 * math.pi * copy["pole"])
+        return gain
 
     def node_admittance(self, s):
         """Diagonal admittance of every node: capacitors, copies, inputs, dampers and c2's load."""

@@ -155,10 +155,10 @@ def build(measured, core, sections, temp, vdd, trim, mode):
         for index, (sign, _node, gate) in enumerate(outputs):
             current = role["copies"][index]
             if copy_active(name, gate, mode) or gate is None:
-                gm, delay, _phase = blocks.copy_figures(freq, current, sign)
+                gm, delay, pole = blocks.copy_figures(freq, current, sign)
             else:
-                gm, delay = abs(blocks._at(freq, current, blocks.REFERENCE)), 0.0
-            copies.append({"gm": gm, "delay": delay})
+                gm, delay, pole = abs(blocks._at(freq, current, blocks.REFERENCE)), 0.0, None
+            copies.append({"gm": gm, "delay": delay, "pole": pole})
         otas[name] = {
             "copies": copies,
             "input_capacitance": blocks.capacitance(freq, role["input"]),
