@@ -10,7 +10,7 @@ CONFIG := signoff/sylna.toml
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists layout sim test signoff review clean
+.PHONY: all netlists layout sim test signoff review model clean
 
 all: netlists rtl $(BUILD)/layout/resonator_core.gds
 
@@ -69,6 +69,12 @@ review: all
 	signoff sim $(CONFIG) sampler --corner ss_cold
 	signoff sim $(CONFIG) trim_sweep --corner ss_cold --schematic --out $(BUILD)/sim/trim_sweep
 	signoff sim $(CONFIG) bias_dc --corner tt,ss_cold,ff_hot --at temp=-40,27,85 --at vdd=1.62,1.98 --out $(BUILD)/sim/bias_dc
+
+# the model at the three corners and its mismatch population at tt
+model: all
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --out $(BUILD)/sim/model
+	signoff sim $(CONFIG) model_population --corner tt --out $(BUILD)/sim/model_population
+	$(PYTHON) benches/model_report.py $(BUILD)/sim/model $(BUILD)/sim/model_population --out $(BUILD)/model --plot doc/plots/model_mismatch.png
 
 clean:
 	rm -rf $(BUILD)

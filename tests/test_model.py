@@ -8,7 +8,7 @@ import pytest
 
 from sylna.model import parameters
 from sylna.model.analysis import counter_code
-from sylna.model.ladder import OTAS, ZERO_LOOPS, Ladder, deepest, loop_zero, notch, nulls, oscillation, transmission_zeros
+from sylna.model.ladder import OTAS, ZERO_LOOPS, Ladder, ModelError, deepest, loop_zero, notch, nulls, oscillation, transmission_zeros
 from sylna.model.parameters import ParameterError
 
 CASES = Path(__file__).parent / "cases"
@@ -162,3 +162,81 @@ def test_bad_parameter_is_named(path, change, message):
     change(target)
     with pytest.raises(ParameterError, match=message):
         parameters.validate(broken)
+
+
+@pytest.mark.parametrize("res_scale, own_scale", [(1.1, 0.9), (0.9, 1.1)])
+def test_arm_zero_follows_its_res_and_own_copy(res_scale, own_scale):
+    unequal = ideal()
+    unequal["otas"]["res1"]["copies"][0]["gm"] *= res_scale
+    unequal["otas"]["dif1"]["copies"][0]["gm"] *= own_scale
+    ladder = Ladder(unequal)
+    expected = analytic(C_C, C_L) * math.sqrt(res_scale * own_scale)
+    assert loop_zero(ladder, "section1") == pytest.approx(expected, rel=1e-9)
+    assert abs(transmission_zeros(ladder)["section1"]) == pytest.approx(expected, rel=1e-6)
+
+
+def test_population_response_matches_the_ladder():
+    from sylna.model.population import Population
+
+    realistic = ideal()
+    for ota in realistic["otas"].values():
+        for copy_entry in ota["copies"]:
+            copy_entry.update(delay=1e-9, pole=200e6)
+    realistic["dampers"] = {node: {"resistance": 16e3, "capacitance": 66e-15} for node in ("a1", "a2", "a3")}
+    test = ideal("test")
+    parts = Population({trim: realistic for trim in range(16)}, {trim: test for trim in range(16)}, 256, 0.4, 0.02, 0.02)
+    scale = parts.draw(1, seed=7)[0]
+    freq = np.array([1e5, 1.95e6, 2.05e6, 8e6])
+    by_copy = {key: scale[column] for column, key in enumerate(parts.copies)}
+    expected = Ladder(realistic).response(freq, by_copy)
+    assert np.allclose(parts.response(6, scale, freq), expected, rtol=1e-9, atol=0)
+
+
+def scaled(parameters_set, factor):
+    scaled_set = copy.deepcopy(parameters_set)
+    for ota in scaled_set["otas"].values():
+        for copy_entry in ota["copies"]:
+            copy_entry["gm"] *= factor
+    return scaled_set
+
+
+def test_population_trim_follows_the_test_copies():
+    from sylna.model.population import Population
+
+    # gm follows (2.5 + trim)^0.4, as the trim's exponent assumes
+    factors = {trim: ((2.5 + trim) / 8.5) ** 0.4 for trim in range(16)}
+    normal = {trim: scaled(ideal(), factors[trim]) for trim in range(16)}
+    test = {trim: scaled(ideal("test"), factors[trim]) for trim in range(16)}
+    parts = Population(normal, test, 256, 0.4, 0.0, 0.0)
+    ones = np.ones(len(parts.copies))
+    assert parts.trim_part(ones) == 6
+
+    # a part whose test copies are 20 % weak needs 1.25 times the gm, trim 12.35
+    slow = ones.copy()
+    slow[parts.copies.index(("int2", 4))] = 0.8
+    slow[parts.copies.index(("dif2", 6))] = 0.8
+    assert parts.trim_part(slow) == 12
+
+
+def test_split_errors_known_answer():
+    from sylna.model.population import split_errors
+
+    generator = np.random.default_rng(3)
+    samples = []
+    for _ in range(400):
+        shared = generator.normal(0, 0.03)
+        samples.append({"role": shared + generator.normal(0, 0.01, 4)})
+    shared_sigma, own_sigma = split_errors(samples)
+    assert shared_sigma == pytest.approx(0.03, rel=0.1)
+    assert own_sigma == pytest.approx(0.01 * math.sqrt(3 / 4), rel=0.1)
+
+
+def test_mismatch_header(tmp_path):
+    from sylna.model.population import mismatch_header
+
+    text = mismatch_header(CASES / "model_header.spice", tmp_path, 5).read_text()
+    assert ".param MC_MM_SWITCH=1" in text and ".option seed=5" in text
+    bare = tmp_path / "bare.spice"
+    bare.write_text("* tt\n.temp 27\n")
+    with pytest.raises(ModelError, match="MC_MM_SWITCH"):
+        mismatch_header(bare, tmp_path, 5)

@@ -8,7 +8,7 @@ import numpy as np
 from ..trim import TrimSearch, target_code
 from . import blocks, parameters
 from .ladder import (
-    INDEX, OTAS, ZERO_LOOPS, Ladder, loop_zero, notch, nulls, oscillation,
+    INDEX, OTAS, ZERO_LOOPS, Ladder, loop_zero, noise_shares, notch, nulls, oscillation,
     transmission_zeros, _muller,
 )
 
@@ -110,10 +110,10 @@ class CornerModel:
         self.trim_result = None
         self.lines = []
 
-    def parameters_at(self, temp, vdd, trim, mode):
+    def parameters_at(self, temp, vdd, trim, mode, with_noise=False):
         key = (temp, vdd, trim, mode)
-        if key not in self.sets:
-            measured = self.bench.measure(temp, vdd, trim, mode == "test")
+        if key not in self.sets or (with_noise and self.sets[key]["otas"]["int1"]["noise"] is None):
+            measured = self.bench.measure(temp, vdd, trim, mode == "test", with_noise)
             self.sets[key] = parameters.build(measured, self.core, self.sections, temp, vdd, trim, mode)
         return self.sets[key]
 
@@ -126,7 +126,7 @@ class CornerModel:
         self.trim_result = search.run()
         trim = self.trim_result.trim
 
-        normal = self.parameters_at(self.temp, self.vdd, trim, "normal")
+        normal = self.parameters_at(self.temp, self.vdd, trim, "normal", with_noise=True)
         ladder = Ladder(normal)
         f_model = notch(ladder)
         figures = {"f_model_mhz": f_model / 1e6, "trim_model": trim}
@@ -161,6 +161,10 @@ class CornerModel:
             label = "plus" if mismatch > 0 else "minus"
             figures[f"a2_q_{label}10"] = q
             figures[f"a2_ringing_{label}10_mhz"] = ringing / 1e6
+        shares = noise_shares(ladder)
+        for name, value in shares.items():
+            figures[f"noise_{name}_pa2"] = value * 1e24
+        figures["noise_ladder_pa_rthz"] = math.sqrt(sum(shares.values())) * 1e12
         sensitivity = phase_sensitivity(normal)
         for (name, frequency), values in sensitivity.items():
             for key, value in values.items():

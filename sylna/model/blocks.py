@@ -41,6 +41,7 @@ AC_POINTS_PER_DECADE = 20
 REFERENCE = 100e3
 PHASE_AT = 2e6
 FIT_AT = 100e6
+NOISE_AT = 700e3
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
 TEMPERATURES = (-40.0, 27.0, 85.0)
@@ -130,6 +131,18 @@ def deck_lines(header, cells):
         f"xcdamper damper_mid 0 sky130_fd_pr__cap_mim_m3_1 W={MIM_SIZES['damper']} L={MIM_SIZES['damper']} MF=1 m=1",
     ]
 
+    # current noise of one copy of each role, and of a copy alone with noiseless gates
+    lines += ["", "* noise outputs: 1 V per ampere in each copy's ammeter"]
+    for role in ROLES:
+        lines.append(f"hnoise_{role} noise_{role} 0 v{role}_o0 1")
+    lines += [
+        "xown vdd 0 own own_gp own_gn vbpc vbnc ota_output",
+        "vown own vcmx dc 0",
+        "vown_gp own_gp 0 dc 0",
+        "vown_gn own_gn 0 dc 0",
+        "hnoise_own noise_own 0 vown 1",
+    ]
+
     # c2's own load: the test cell and the squarer
     lines += [
         "",
@@ -170,7 +183,22 @@ class BlockBench:
                 return
         raise BlockError(f"the devices did not take temperature {temp:g} C: {' '.join(lines)}")
 
-    def measure(self, temp, vdd, trim, test):
+    def _noise(self, gates):
+        """Output current noise at 700 kHz of one copy of each role, and of a lone copy."""
+        self.session.command(f"alter vown_gp dc={gates['gp2']:.9g}")
+        self.session.command(f"alter vown_gn dc={gates['gn1']:.9g}")
+        densities = {}
+        for name in list(ROLES) + ["own"]:
+            self.session.command("destroy all")
+            self.session.command(f"noise v(noise_{name}) vint1_p lin 1 {NOISE_AT:g} {NOISE_AT:g}")
+            self.session.command("setplot noise1")
+            value = float(np.real(self.session.vector("onoise_spectrum")[0])) ** 2
+            if not (value > 0 and math.isfinite(value)):
+                raise BlockError(f"noise of {name} at {NOISE_AT:g} Hz is {value}")
+            densities[name] = value
+        return densities
+
+    def measure(self, temp, vdd, trim, test, with_noise=False):
         """Every block figure at one temperature, supply, trim code and mode."""
         self._set(temp, vdd, trim, test)
         self.session.command("destroy all")
@@ -181,6 +209,9 @@ class BlockBench:
         vcm = float(np.real(self.session.vector("vcm")[0]))
         if not (tail > 0 and iref > 0):
             raise BlockError(f"bias chain dead at {temp:g} C, {vdd:g} V, trim {trim}: tail {tail:g} A, iref {iref:g} A")
+
+        gates = {name: float(np.real(self.session.vector(f"int1_{name}")[0])) for name in ("gp2", "gn1")}
+        noise = self._noise(gates) if with_noise else None
 
         self.session.command("destroy all")
         self.session.command(f"ac dec {AC_POINTS_PER_DECADE} {AC_START:g} {AC_STOP:g}")
@@ -201,7 +232,7 @@ class BlockBench:
                 raise BlockError(f"{name} admittance is not finite")
         return {
             "freq": freq, "tail": tail, "iref": iref, "vcm": vcm, "roles": roles, "inn": inn,
-            "loads": loads, "mims": mims, "damper": damper, "c2_load": c2_load,
+            "loads": loads, "mims": mims, "damper": damper, "c2_load": c2_load, "noise": noise,
         }
 
 

@@ -35,11 +35,13 @@ ROLE_OF = {
 # OTAs whose tails stay on in test mode
 TEST_MODE_OTAS = ("int2", "res2", "dif2")
 
-# the three zeros, each a two-integrator loop: (+input node, capacitor nodes, loop copies)
+# The three zeros. Each arm's zero is w^2 = (g_int / g_dif) g_res g_own / (C_int C_dif):
+# the INT and DIF copies that carry the arm's current to one node of the next
+# section, the RES OTA and the DIF copy onto its own capacitor.
 ZERO_LOOPS = {
-    "section1": ("i1", "c1", (("int1", 1), ("dif1", 1))),
-    "resonator": ("i2", "c2", (("int2", 0), ("dif2", 2))),
-    "section3": ("i3", "c3", (("int3", 1), ("dif3", 1))),
+    "section1": {"nodes": ("i1", "c1"), "int": ("int1", 2), "dif": ("dif1", 2), "res": ("res1", 0), "own": ("dif1", 0)},
+    "resonator": {"nodes": ("i2", "c2"), "int": ("int2", 0), "dif": ("dif2", 2), "res": ("res2", 0), "own": ("dif2", 0)},
+    "section3": {"nodes": ("i3", "c3"), "int": ("int3", 2), "dif": ("dif3", 2), "res": ("res3", 0), "own": ("dif3", 0)},
 }
 
 # input stage copies of the mixer current
@@ -81,27 +83,37 @@ class Ladder:
             gain /= 1 + s / (2 * math.pi * copy["pole"])
         return gain
 
-    def node_admittance(self, s):
-        """Diagonal admittance of every node: capacitors, copies, inputs, dampers and c2's load."""
+    def node_parts(self):
+        """Each node's conductance and capacitance, and its dampers as (node, R, C)."""
         p = self.parameters
-        diagonal = np.zeros(len(NODES), dtype=complex)
+        conductance = np.zeros(len(NODES))
+        capacitance = np.zeros(len(NODES))
         for node, value in p["node_capacitance"].items():
-            diagonal[INDEX[node]] += s * value
+            capacitance[INDEX[node]] += value
         for name, (inputs, outputs) in OTAS.items():
             ota = p["otas"][name]
             positive, negative = inputs
-            diagonal[INDEX[positive]] += s * ota["input_capacitance"]
+            capacitance[INDEX[positive]] += ota["input_capacitance"]
             if negative is not None:
-                diagonal[INDEX[negative]] += s * ota["negative_input_capacitance"]
+                capacitance[INDEX[negative]] += ota["negative_input_capacitance"]
             for sign, node, gate in outputs:
                 if node == "out":
                     continue
                 admittance = p["copy_admittance"][copy_kind(gate, copy_active(name, gate, self.mode))]
-                diagonal[INDEX[node]] += admittance["conductance"] + s * admittance["capacitance"]
-        for node, damper in p["dampers"].items():
-            diagonal[INDEX[node]] += 1.0 / (damper["resistance"] + 1.0 / (s * damper["capacitance"]))
+                conductance[INDEX[node]] += admittance["conductance"]
+                capacitance[INDEX[node]] += admittance["capacitance"]
         load = p["c2_load"]
-        diagonal[INDEX["c2"]] += load["conductance"] + s * load["capacitance"]
+        conductance[INDEX["c2"]] += load["conductance"]
+        capacitance[INDEX["c2"]] += load["capacitance"]
+        dampers = [(INDEX[node], damper["resistance"], damper["capacitance"]) for node, damper in p["dampers"].items()]
+        return conductance, capacitance, dampers
+
+    def node_admittance(self, s):
+        """Diagonal admittance of every node: capacitors, copies, inputs, dampers and c2's load."""
+        conductance, capacitance, dampers = self.node_parts()
+        diagonal = conductance + s * capacitance
+        for index, resistance, damper in dampers:
+            diagonal[index] += 1.0 / (resistance + 1.0 / (s * damper))
         return diagonal
 
     def matrix(self, s, scale=None):
@@ -120,7 +132,7 @@ class Ladder:
                     y[INDEX[node], INDEX[negative]] += gain
         return y
 
-    def output_row(self, s):
+    def output_row(self, s, scale=None):
         """Output current into the TIA's virtual ground per volt at each node."""
         row = np.zeros(len(NODES), dtype=complex)
         for name, (inputs, outputs) in OTAS.items():
@@ -129,6 +141,8 @@ class Ladder:
                 if node != "out" or not copy_active(name, gate, self.mode):
                     continue
                 gain = sign * self.copy_gain(name, index, s)
+                if scale:
+                    gain *= scale.get((name, index), 1.0)
                 row[INDEX[positive]] += gain
                 if negative is not None:
                     row[INDEX[negative]] -= gain
@@ -142,7 +156,7 @@ class Ladder:
         for node in INPUT_NODES:
             source[INDEX[node]] = 1.0
         voltages = np.linalg.solve(self.matrix(s, scale), source)
-        return complex(self.output_row(s) @ voltages)
+        return complex(self.output_row(s, scale) @ voltages)
 
     def response(self, freq, scale=None):
         return np.array([self.transfer(2j * math.pi * f, scale) for f in np.atleast_1d(freq)])
@@ -227,16 +241,17 @@ def oscillation(ladder, guess=2.0e6):
 
 
 def loop_zero(ladder, loop):
-    """A zero from its own loop alone: sqrt(gm_a gm_b / (C_x C_y)) / 2 pi.
+    """An arm's zero from its own copies and capacitors alone.
 
-    C_x and C_y are the loop's whole node capacitances, so parasitics count.
+    The capacitances are the loop's whole node capacitances, so parasitics count.
     """
-    first, second, copies = ZERO_LOOPS[loop]
-    s = 2j * math.pi * 2.0e6
-    diagonal = ladder.node_admittance(s)
-    capacitance = [diagonal[INDEX[node]].imag / (2 * math.pi * 2.0e6) for node in (first, second)]
-    gains = [ladder.parameters["otas"][name]["copies"][index]["gm"] for name, index in copies]
-    return math.sqrt(gains[0] * gains[1] / (capacitance[0] * capacitance[1])) / (2 * math.pi)
+    arm = ZERO_LOOPS[loop]
+    frequency = 2.0e6
+    diagonal = ladder.node_admittance(2j * math.pi * frequency)
+    first, second = (diagonal[INDEX[node]].imag / (2 * math.pi * frequency) for node in arm["nodes"])
+    otas = ladder.parameters["otas"]
+    gm = {key: otas[arm[key][0]]["copies"][arm[key][1]]["gm"] for key in ("int", "dif", "res", "own")}
+    return math.sqrt(gm["int"] / gm["dif"] * gm["res"] * gm["own"] / (first * second)) / (2 * math.pi)
 
 
 def transmission_zeros(ladder, seeds=None):
@@ -253,8 +268,8 @@ def transmission_zeros(ladder, seeds=None):
         found.append(_muller(lambda s: _deflated(ladder, s, found), 2j * math.pi * seed))
 
     named = {}
-    for loop, (first, second, _copies) in ZERO_LOOPS.items():
-        shifted = Ladder(_scaled_capacitance(ladder.parameters, (first, second), 1.001))
+    for loop, arm in ZERO_LOOPS.items():
+        shifted = Ladder(_scaled_capacitance(ladder.parameters, arm["nodes"], 1.001))
         moves = []
         for zero in found:
             moved = _muller(lambda s: shifted.transfer(s), zero)
@@ -300,3 +315,38 @@ def _muller(function, start, tolerance=1e-12, iterations=100):
         if abs(step) < tolerance * abs(x3):
             return complex(x3)
     raise ModelError(f"no zero found near {abs(start) / (2 * math.pi):.6g} Hz")
+
+
+def noise_shares(ladder, frequency=700e3):
+    """Each OTA's input-referred noise in A^2/Hz at frequency, its copies' own noise included.
+
+    An OTA's shared noise (pair, fold and cross devices) is taken as a voltage
+    at its positive input, seen by every copy alike. Each copy adds its own
+    noise at its output node.
+    """
+    s = 2j * math.pi * frequency
+    y = ladder.matrix(s)
+    to_output = np.linalg.solve(y.T, ladder.output_row(s))
+    source = np.zeros(len(NODES), dtype=complex)
+    for node in INPUT_NODES:
+        source[INDEX[node]] = 1.0
+    gain = abs(to_output @ source)
+
+    def reach(node):
+        return 1.0 if node == "out" else to_output[INDEX[node]]
+
+    shares = {}
+    for name, (_inputs, outputs) in OTAS.items():
+        noise = ladder.parameters["otas"][name].get("noise")
+        if noise is None:
+            raise ModelError(f"OTA {name} has no noise density")
+        shared = 0.0
+        own = 0.0
+        for index, (sign, node, gate) in enumerate(outputs):
+            if not copy_active(name, gate, ladder.mode):
+                continue
+            shared += sign * ladder.copy_gain(name, index, s) * reach(node)
+            own += abs(reach(node)) ** 2 * noise["copy"]
+        gm = ladder.parameters["otas"][name]["copies"][0]["gm"]
+        shares[name] = (abs(shared) ** 2 * noise["common"] / gm**2 + own) / gain**2
+    return shares

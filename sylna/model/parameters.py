@@ -75,6 +75,10 @@ def validate(parameters):
             _number(_table(copy, "delay", path), f"{path}.delay", high=MAX_DELAY)
             if "pole" in copy and copy["pole"] is not None:
                 _number(copy["pole"], f"{path}.pole", positive=True)
+        noise = ota.get("noise")
+        if noise is not None:
+            for key in ("common", "copy"):
+                _number(_table(noise, key, f"{where}.noise"), f"{where}.noise.{key}", low=0, high=1e-20)
         extra = set(otas) - set(OTAS)
         if extra:
             raise ParameterError(f"parameter otas has unknown OTAs: {', '.join(sorted(extra))}")
@@ -123,6 +127,15 @@ def dump(parameters, path):
 
 
 # from the block simulations
+def _noise(measured, role):
+    """Current noise at 700 kHz shared by an OTA's copies, and each copy's own, in A^2/Hz."""
+    densities = measured.get("noise")
+    if densities is None:
+        return None
+    own = densities["own"]
+    return {"common": max(densities[role] - own, 0.0), "copy": own}
+
+
 def build(measured, core, sections, temp, vdd, trim, mode):
     """One parameter set from one BlockBench.measure() result.
 
@@ -161,6 +174,7 @@ def build(measured, core, sections, temp, vdd, trim, mode):
             copies.append({"gm": gm, "delay": delay, "pole": pole})
         otas[name] = {
             "copies": copies,
+            "noise": _noise(measured, ROLE_OF[name]),
             "input_capacitance": blocks.capacitance(freq, role["input"]),
             "negative_input_capacitance": blocks.capacitance(freq, measured["inn"]),
         }
