@@ -63,6 +63,23 @@ def copy_line(name, out, sign, gate, prefix):
     return f"x{name} vdd 0 {out} {gp} {gn} vbpc vbnc {on} {off} ota_output_gated"
 
 
+# The drawn core's own OTAs, each copy read at its node: (driven port, {OTA: [(copy, node, sign)]})
+CORE_PORTS = ("i2", "a2", "c2", "i1", "a1", "i3", "a3")
+CORE_DRIVES = {
+    "int2": ("i2", {"int2": [(0, "i1", -1), (1, "a1", -1), (2, "i3", +1), (3, "a3", +1), (4, "c2", +1)]}),
+    "dif2p": ("a2", {"dif2": [(0, "c2", +1), (2, "i1", -1), (3, "a1", -1), (4, "i3", +1), (5, "a3", +1), (6, "i2", +1)]}),
+    "dif2n": ("c2", {"dif2": [(1, "a2", -1)]}),
+}
+
+
+def core_lines(name, driven):
+    lines = [f"xcore_{name} vdd 0 " + " ".join(f"{name}_{port}" for port in CORE_PORTS) + " vcmx vbn vbp vbpc vbnc run test_en resonator_core"]
+    for port in CORE_PORTS:
+        source = " ac 1" if port == driven else ""
+        lines.append(f"v{name}_{port} {name}_{port} vcmx dc 0{source}")
+    return lines
+
+
 def deck_lines(header, cells):
     lines = [
         "SYLNA model block simulations",
@@ -101,6 +118,11 @@ def deck_lines(header, cells):
             name = f"{role}_o{index}"
             lines.append(copy_line(name, name, sign, gate, role))
             lines.append(f"v{name} {name} vcmx dc 0")
+
+    # the drawn core's INT2 and DIF2, driven at one input each
+    lines += ["", "* the drawn core, once for each input driven"]
+    for name, (driven, _copies) in CORE_DRIVES.items():
+        lines += core_lines(name, driven)
 
     # the negative input, for its capacitance
     lines += [
@@ -222,6 +244,11 @@ class BlockBench:
             copies = [_branch(self.session, f"v{role}_o{index}") for index in range(len(outputs))]
             admittance = -_branch(self.session, f"v{role}_p")
             roles[role] = {"copies": copies, "input": admittance}
+        core = {}
+        for name, (driven, reads) in CORE_DRIVES.items():
+            for ota, copies in reads.items():
+                for index, node, sign in copies:
+                    core[(ota, index)] = _branch(self.session, f"v{name}_{node}") * (-1 if name == "dif2n" else 1)
         inn = -_branch(self.session, "vinn_n")
         loads = {kind: -_branch(self.session, f"vload_{kind}") for kind in LOAD_COPIES}
         mims = {name: -_branch(self.session, f"vmim_{name}") for name in MIM_SIZES}
@@ -233,6 +260,7 @@ class BlockBench:
         return {
             "freq": freq, "tail": tail, "iref": iref, "vcm": vcm, "roles": roles, "inn": inn,
             "loads": loads, "mims": mims, "damper": damper, "c2_load": c2_load, "noise": noise,
+            "core": core,
         }
 
 

@@ -166,7 +166,8 @@ def build(measured, core, sections, temp, vdd, trim, mode):
         role = measured["roles"][ROLE_OF[name]]
         copies = []
         for index, (sign, _node, gate) in enumerate(outputs):
-            current = role["copies"][index]
+            # INT2 and DIF2 are read from the drawn core, whose devices are drawn as fingers
+            current = measured["core"].get((name, index), role["copies"][index])
             if copy_active(name, gate, mode) or gate is None:
                 gm, delay, pole = blocks.copy_figures(freq, current, sign)
             else:
