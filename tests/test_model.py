@@ -240,3 +240,32 @@ def test_mismatch_header(tmp_path):
     bare.write_text("* tt\n.temp 27\n")
     with pytest.raises(ModelError, match="MC_MM_SWITCH"):
         mismatch_header(bare, tmp_path, 5)
+
+
+def test_copy_counts_follow_the_netlist(tmp_path):
+    from sylna.model.blocks import BlockError, copy_counts
+
+    counts = copy_counts([CASES / "model_copies.spice"], OTAS)
+    assert counts[("res1", 0)] == 2
+    assert counts[("dif1", 0)] == 1
+    assert counts[("dif1", 3)] == 0
+    assert ("int1", 0) not in counts
+
+    mixed = tmp_path / "mixed.spice"
+    mixed.write_text("xint1_i2 vdd vss i2 int1_gp1 int1_gn1 vbpc vbnc ota_output\n")
+    with pytest.raises(BlockError, match="neither a \\+1 nor a -1 copy"):
+        copy_counts([mixed], OTAS)
+    stray = tmp_path / "stray.spice"
+    stray.write_text("xint1_c1 vdd vss c1 int1_gp2 int1_gn1 vbpc vbnc ota_output\n")
+    with pytest.raises(BlockError, match="no \\+1 copy to c1"):
+        copy_counts([stray], OTAS)
+
+
+def test_a_doubled_res_copy_raises_its_zero_by_root_two():
+    doubled = ideal()
+    doubled["otas"]["res2"]["copies"][0]["count"] = 2
+    ladder = Ladder(parameters.validate(doubled))
+    assert loop_zero(ladder, "resonator") == pytest.approx(math.sqrt(2) * analytic(C_L2, C_C2), rel=1e-9)
+    doubled["otas"]["res2"]["copies"][0]["count"] = 2.0
+    with pytest.raises(ParameterError, match=r"otas\.res2\.copies\[0\]\.count"):
+        parameters.validate(doubled)

@@ -106,6 +106,9 @@ class CornerModel:
         self.bench = blocks.BlockBench(header, cells, folder)
         self.core = blocks.count_core_capacitance(cells)
         self.sections = blocks.section_capacitors(blocks.ROOT / "netlist" / "section.spice")
+        self.counts = blocks.copy_counts(
+            [blocks.ROOT / "netlist" / name for name in ("section.spice", "resonator.spice")], OTAS,
+        )
         self.sets = {}
         self.trim_result = None
         self.lines = []
@@ -114,7 +117,7 @@ class CornerModel:
         key = (temp, vdd, trim, mode)
         if key not in self.sets or (with_noise and self.sets[key]["otas"]["int1"]["noise"] is None):
             measured = self.bench.measure(temp, vdd, trim, mode == "test", with_noise)
-            self.sets[key] = parameters.build(measured, self.core, self.sections, temp, vdd, trim, mode)
+            self.sets[key] = parameters.build(measured, self.core, self.sections, temp, vdd, trim, mode, self.counts)
         return self.sets[key]
 
     def read(self, trim):

@@ -333,6 +333,38 @@ def _spice_number(text):
     return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
 
 
+def copy_counts(paths, table):
+    """How many ota_output instances each copy of the OTA table has in the ladder netlists.
+
+    A copy is known by its output node and its gates (gp1 with gn2 for -1, gp2
+    with gn1 for +1). OTAs that the netlists hold none of are left out.
+    """
+    counts = {}
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            fields = line.split()
+            if len(fields) != 9 or fields[-1] != "ota_output":
+                continue
+            out, gp, gn = fields[3], fields[4], fields[5]
+            match_p = re.fullmatch(r"(\w+)_gp([12])", gp)
+            match_n = re.fullmatch(r"(\w+)_gn([12])", gn)
+            if not match_p or not match_n or match_p.group(1) != match_n.group(1) or match_p.group(2) == match_n.group(2):
+                raise BlockError(f"{path}: copy with gates {gp} and {gn} is neither a +1 nor a -1 copy: {line}")
+            ota = match_p.group(1)
+            sign = -1 if match_p.group(2) == "1" else +1
+            if ota not in table:
+                raise BlockError(f"{path}: copy of unknown OTA {ota}: {line}")
+            places = [index for index, (copy_sign, node, _gate) in enumerate(table[ota][1]) if copy_sign == sign and node == out]
+            if not places:
+                raise BlockError(f"{path}: {ota} has no {sign:+d} copy to {out} in the signal-flow table: {line}")
+            counts.setdefault(ota, {})
+            counts[ota][places[0]] = counts[ota].get(places[0], 0) + 1
+    return {
+        (ota, index): found.get(index, 0)
+        for ota, found in counts.items() for index in range(len(table[ota][1]))
+    }
+
+
 def section_capacitors(path):
     """Ladder capacitor sizes of the end sections as {node: width}."""
     sizes = {}

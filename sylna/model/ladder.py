@@ -48,6 +48,11 @@ ZERO_LOOPS = {
 INPUT_NODES = ("i1", "a1")
 
 
+def copy_gm(copy):
+    """gm of one copy of the table, times the instances that the netlist gives it."""
+    return copy["gm"] * copy.get("count", 1)
+
+
 class ModelError(MeasurementError):
     """The model can't give an answer from these parameters."""
 
@@ -78,7 +83,7 @@ class Ladder:
 
     def copy_gain(self, name, index, s):
         copy = self.parameters["otas"][name]["copies"][index]
-        gain = copy["gm"] * np.exp(-s * copy["delay"])
+        gain = copy_gm(copy) * np.exp(-s * copy["delay"])
         if copy.get("pole") is not None:
             gain /= 1 + s / (2 * math.pi * copy["pole"])
         return gain
@@ -96,12 +101,13 @@ class Ladder:
             capacitance[INDEX[positive]] += ota["input_capacitance"]
             if negative is not None:
                 capacitance[INDEX[negative]] += ota["negative_input_capacitance"]
-            for sign, node, gate in outputs:
+            for index, (sign, node, gate) in enumerate(outputs):
                 if node == "out":
                     continue
+                count = ota["copies"][index].get("count", 1)
                 admittance = p["copy_admittance"][copy_kind(gate, copy_active(name, gate, self.mode))]
-                conductance[INDEX[node]] += admittance["conductance"]
-                capacitance[INDEX[node]] += admittance["capacitance"]
+                conductance[INDEX[node]] += count * admittance["conductance"]
+                capacitance[INDEX[node]] += count * admittance["capacitance"]
         load = p["c2_load"]
         conductance[INDEX["c2"]] += load["conductance"]
         capacitance[INDEX["c2"]] += load["capacitance"]
@@ -250,7 +256,7 @@ def loop_zero(ladder, loop):
     diagonal = ladder.node_admittance(2j * math.pi * frequency)
     first, second = (diagonal[INDEX[node]].imag / (2 * math.pi * frequency) for node in arm["nodes"])
     otas = ladder.parameters["otas"]
-    gm = {key: otas[arm[key][0]]["copies"][arm[key][1]]["gm"] for key in ("int", "dif", "res", "own")}
+    gm = {key: copy_gm(otas[arm[key][0]]["copies"][arm[key][1]]) for key in ("int", "dif", "res", "own")}
     return math.sqrt(gm["int"] / gm["dif"] * gm["res"] * gm["own"] / (first * second)) / (2 * math.pi)
 
 
@@ -346,7 +352,7 @@ def noise_shares(ladder, frequency=700e3):
             if not copy_active(name, gate, ladder.mode):
                 continue
             shared += sign * ladder.copy_gain(name, index, s) * reach(node)
-            own += abs(reach(node)) ** 2 * noise["copy"]
+            own += abs(reach(node)) ** 2 * noise["copy"] * ladder.parameters["otas"][name]["copies"][index].get("count", 1)
         gm = ladder.parameters["otas"][name]["copies"][0]["gm"]
         shares[name] = (abs(shared) ** 2 * noise["common"] / gm**2 + own) / gain**2
     return shares

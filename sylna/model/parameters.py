@@ -73,6 +73,9 @@ def validate(parameters):
             active = copy_active(name, gate, mode)
             _number(_table(copy, "gm", path), f"{path}.gm", positive=active, low=0, high=MAX_GM)
             _number(_table(copy, "delay", path), f"{path}.delay", high=MAX_DELAY)
+            count = copy.get("count", 1)
+            if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= 8:
+                raise ParameterError(f"parameter {path}.count must be a whole number of instances 0 to 8, got {count!r}")
             if "pole" in copy and copy["pole"] is not None:
                 _number(copy["pole"], f"{path}.pole", positive=True)
         noise = ota.get("noise")
@@ -136,7 +139,7 @@ def _noise(measured, role):
     return {"common": max(densities[role] - own, 0.0), "copy": own}
 
 
-def build(measured, core, sections, temp, vdd, trim, mode):
+def build(measured, core, sections, temp, vdd, trim, mode, counts=None):
     """One parameter set from one BlockBench.measure() result.
 
     core is (MIM units, wiring capacitance) by node from the extracted core,
@@ -172,7 +175,8 @@ def build(measured, core, sections, temp, vdd, trim, mode):
                 gm, delay, pole = blocks.copy_figures(freq, current, sign)
             else:
                 gm, delay, pole = abs(blocks._at(freq, current, blocks.REFERENCE)), 0.0, None
-            copies.append({"gm": gm, "delay": delay, "pole": pole})
+            count = 1 if counts is None else counts.get((name, index), 1)
+            copies.append({"gm": gm, "delay": delay, "pole": pole, "count": count})
         otas[name] = {
             "copies": copies,
             "noise": _noise(measured, ROLE_OF[name]),

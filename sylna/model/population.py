@@ -8,7 +8,7 @@ import numpy as np
 
 from ..trim import TrimSearch
 from . import blocks
-from .ladder import INDEX, INPUT_NODES, NODES, OTAS, ZERO_LOOPS, Ladder, ModelError, copy_active, loop_zero, oscillation
+from .ladder import INDEX, INPUT_NODES, NODES, OTAS, ZERO_LOOPS, Ladder, ModelError, copy_active, copy_gm, loop_zero, oscillation
 
 SEED = 1
 NOTCH_LIMITS = (1.76e6, 2.24e6)
@@ -100,7 +100,7 @@ class Population:
             terminals = [(INDEX[positive], -sign)] + ([(INDEX[negative], sign)] if negative is not None else [])
             for terminal, weight in terminals:
                 row = size * size if node == "out" else INDEX[node] * size
-                places.append((column, row, terminal, weight, copy["gm"], copy["delay"], copy.get("pole")))
+                places.append((column, row, terminal, weight, copy_gm(copy), copy["delay"], copy.get("pole")))
         self._tables[trim] = (ladder.node_parts(), places)
         return self._tables[trim]
 
