@@ -2,7 +2,6 @@
 """Signoff command bench: the Python model from block simulations against the transistors' trimmed notch."""
 
 import argparse
-import math
 import os
 import sys
 import time
@@ -16,8 +15,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sylna import MeasurementError  # noqa: E402
 from sylna.bench import TrimmedChannel  # noqa: E402
 from sylna.model import analysis, population  # noqa: E402
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def environment():

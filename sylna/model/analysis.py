@@ -8,7 +8,7 @@ import numpy as np
 from ..trim import TrimSearch, target_code
 from . import blocks, parameters
 from .ladder import (
-    INDEX, OTAS, ZERO_LOOPS, Ladder, loop_zero, noise_shares, notch, nulls, oscillation,
+    INDEX, OTAS, Ladder, loop_zero, noise_shares, notch, nulls, oscillation,
     transmission_zeros, _muller,
 )
 
@@ -145,11 +145,15 @@ class CornerModel:
         for index, (frequency, depth) in enumerate(sorted(found)):
             figures[f"null{index + 1}_mhz"] = frequency / 1e6
             figures[f"null{index + 1}_db"] = depth
+        order = sorted(zeros, key=lambda loop: zeros[loop].real)
+        self.lines.append("zeros, lowest first (MHz): " + ", ".join(f"{loop} {zeros[loop].real / 1e6:.4f}" for loop in order))
+        self.lines.append("nulls of the response (MHz, dB): " + ", ".join(f"{frequency / 1e6:.4f} at {depth:.0f} dB" for frequency, depth in sorted(found)))
         test = self.parameters_at(self.temp, self.vdd, trim, "test")
         f_oscillator, _ = oscillation(Ladder(test))
         figures["f_oscillator_mhz"] = f_oscillator / 1e6
         trim_oscillator, _ = oscillation(Ladder(self.parameters_at(blocks.TRIM_TEMP, blocks.TRIM_VDD, trim, "test")))
         figures["f_oscillator_trim_mhz"] = trim_oscillator / 1e6
+        self.lines.append(f"test-mode oscillation at this corner {f_oscillator / 1e6:.4f} MHz, at the trim conditions {trim_oscillator / 1e6:.4f} MHz")
 
         # drift over temperature at this supply
         drift = {}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import MeasurementError, finite_number
+from .. import MeasurementError
 from ..ngspice import Session
 
 ROOT = Path(__file__).resolve().parents[2]
