@@ -28,11 +28,11 @@ The model trims itself as the datasheet trims a part. Its test-mode loop (INT2's
 
 | corner | channel reads (trim: code) | model reads | trim | model notch | channel notch | f_error_pct | cpu_s |
 |---|---|---|---|---|---|---|---|
-| tt | 6: 263, 7: 250 | 6: 263, 7: 251 | 6 | 2.0263 MHz | 1.9963 MHz | 1.50 % | 127 |
-| ss_cold | 6: 335, 13: 273, 14: 267 | 6: 337, 13: 272, 14: 267 | 14 | 2.2136 MHz | 2.2273 MHz | 0.61 % | 198 |
-| ff_hot | 6: 200, 2: 269, 3: 244 | 6: 200, 2: 271, 3: 244 | 2 | 1.9760 MHz | 1.9554 MHz | 1.05 % | 177 |
+| tt | 6: 263, 7: 250 | 6: 263, 7: 251 | 6 | 2.0263 MHz | 1.9963 MHz | 1.50 % | 124 |
+| ss_cold | 6: 335, 13: 273, 14: 267 | 6: 337, 13: 272, 14: 267 | 14 | 2.2136 MHz | 2.2273 MHz | 0.61 % | 155 |
+| ff_hot | 6: 200, 2: 269, 3: 244 | 6: 200, 2: 271, 3: 244 | 2 | 1.9760 MHz | 1.9554 MHz | 1.05 % | 147 |
 
-Runs: build/sim/model_tt, build/sim/model_ss_cold and build/sim/model_ff_hot (commit d687d40).
+Run: `signoff sim signoff/sylna.toml model --corner tt,ss_cold,ff_hot`, build/sim/model (commit cabe848). cpu_s includes the transistors' trim and notch, about 80 s of each.
 
 ## The three zeros
 
@@ -60,3 +60,16 @@ The same run prints each OTA's share of the input noise at 700 kHz (`noise_<ota>
 The noise covers the ladder's OTAs only. An OTA's shared noise is taken as fully correlated between its copies and each copy adds its own, so the model reads below the channel's .noise (31.0 pA/rtHz at tt with the input stage, TIA and bias).
 
 `make model` runs the bench at the three corners and the population bench `model_population` at tt, and writes the figures to build/model/ and the histogram to doc/plots/model_mismatch.png. The population draws 10,000 parts from the copy gm errors of 12 fixed-seed kit mismatch samples of the blocks (an error shared by each OTA's copies and one of each copy's own), trims each part through its own oscillator and reads its notch, attenuation and zeros.
+
+| population figure (build/sim/model_population, commit 1885a32) | value |
+|---|---|
+| copy gm error shared by an OTA's copies, one sigma | 2.64 % |
+| each copy's own gm error, one sigma | 2.30 % |
+| zero sigma from these, per arm | 2.96 % |
+| trimmed notch within 1.76 to 2.24 MHz | 93.0 % of parts |
+| attenuation at 2.0 MHz of 30 dB or more | 100 % of parts (46.6 dB at worst) |
+| trimmed notch, one sigma and range | 6.0 %, 1.566 to 2.625 MHz |
+| zeros' sigma after trim (section 1, resonator, section 3) | 3.9 %, 3.5 %, 3.9 % |
+| each section's zero against the resonator's, one sigma | 4.3 % |
+
+The population's mismatch comes from the schematic cells of the roles. The drawn core's finger devices are smaller and were not sampled apart, so the spread is a lower bound; the channel's 12 trimmed samples spread over 1.63 to 2.27 MHz.
