@@ -269,3 +269,36 @@ def test_a_doubled_res_copy_raises_its_zero_by_root_two():
     doubled["otas"]["res2"]["copies"][0]["count"] = 2.0
     with pytest.raises(ParameterError, match=r"otas\.res2\.copies\[0\]\.count"):
         parameters.validate(doubled)
+
+
+def with_periphery(parameters_set, into_i1, into_a1, impedance, transimpedance):
+    freq = [1e4, 1e6, 1e8]
+    parameters_set["periphery"] = {
+        "freq": freq,
+        "input_i1": [[into_i1, 0.0]] * 3,
+        "input_a1": [[into_a1, 0.0]] * 3,
+        "input_impedance": [[impedance, 0.0]] * 3,
+        "transimpedance": [[transimpedance, 0.0]] * 3,
+    }
+    return parameters_set
+
+
+def test_periphery_scales_the_response():
+    plain = Ladder(ideal()).response([1e5])[0]
+    # a 200 kOhm TIA, an input stage of 0 Ohm and copies of 0.5: output = -200k * 0.5 * ladder
+    scaled_ladder = Ladder(parameters.validate(with_periphery(ideal(), 0.5, 0.5, 0.0, -200e3)))
+    assert scaled_ladder.response([1e5])[0] == pytest.approx(200e3 * 0.5 * plain, rel=1e-9)
+    # 20 kOhm of input impedance takes half of the mixer's 20 kOhm Norton current at low frequency
+    shared = Ladder(with_periphery(ideal(), 1.0, 1.0, 20e3, -1.0)).response([1e3 * 10])[0]
+    assert abs(shared) == pytest.approx(0.5 * abs(plain), rel=2e-3)
+
+
+def test_garbled_periphery_is_named():
+    broken = with_periphery(ideal(), 1.0, 1.0, 300.0, -200e3)
+    broken["periphery"]["transimpedance"][1] = [1.0]
+    with pytest.raises(ParameterError, match=r"periphery\.transimpedance\[1\]"):
+        parameters.validate(broken)
+    broken = with_periphery(ideal(), 1.0, 1.0, 300.0, -200e3)
+    broken["periphery"]["freq"] = [1e4, 1e4, 1e8]
+    with pytest.raises(ParameterError, match="periphery.freq must rise"):
+        parameters.validate(broken)

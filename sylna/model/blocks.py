@@ -165,6 +165,18 @@ def deck_lines(header, cells):
         "hnoise_own noise_own 0 vown 1",
     ]
 
+    # the input stage and the TIA on their own trim-mirror outputs, each fed an AC current
+    lines += [
+        "",
+        "* input stage into two ammeters at VCM, and the TIA",
+        "xinput vdd 0 input_in input_oa input_ob t_in input_stage",
+        "iinput 0 input_in dc 0 ac 1",
+        "vinput_oa input_oa vcmx dc 0",
+        "vinput_ob input_ob vcmx dc 0",
+        "xtia vdd 0 tia_in tia_out vcmx t_tia tia",
+        "itia 0 tia_in dc 0 ac 1",
+    ]
+
     # c2's own load: the test cell and the squarer
     lines += [
         "",
@@ -249,6 +261,12 @@ class BlockBench:
             for ota, copies in reads.items():
                 for index, node, sign in copies:
                     core[(ota, index)] = _branch(self.session, f"v{name}_{node}") * (-1 if name == "dif2n" else 1)
+        periphery = {
+            "input_oa": _branch(self.session, "vinput_oa"),
+            "input_ob": _branch(self.session, "vinput_ob"),
+            "input_impedance": np.asarray(self.session.vector("input_in"), dtype=complex),
+            "transimpedance": np.asarray(self.session.vector("tia_out"), dtype=complex),
+        }
         inn = -_branch(self.session, "vinn_n")
         loads = {kind: -_branch(self.session, f"vload_{kind}") for kind in LOAD_COPIES}
         mims = {name: -_branch(self.session, f"vmim_{name}") for name in MIM_SIZES}
@@ -260,7 +278,7 @@ class BlockBench:
         return {
             "freq": freq, "tail": tail, "iref": iref, "vcm": vcm, "roles": roles, "inn": inn,
             "loads": loads, "mims": mims, "damper": damper, "c2_load": c2_load, "noise": noise,
-            "core": core,
+            "core": core, "periphery": periphery,
         }
 
 

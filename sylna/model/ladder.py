@@ -44,8 +44,10 @@ ZERO_LOOPS = {
     "section3": {"nodes": ("i3", "c3"), "int": ("int3", 2), "dif": ("dif3", 2), "res": ("res3", 0), "own": ("dif3", 0)},
 }
 
-# input stage copies of the mixer current
+# input stage copies of the mixer current, and the mixer's Norton source
 INPUT_NODES = ("i1", "a1")
+MIXER_RESISTANCE = 20e3
+MIXER_CAPACITANCE = 2e-12
 
 
 def copy_gm(copy):
@@ -154,18 +156,45 @@ class Ladder:
                     row[INDEX[negative]] -= gain
         return row
 
-    def transfer(self, s, scale=None):
-        """Output current per ampere into the input stage's two copies."""
+    def transfer(self, s, scale=None, source=None):
+        """Output current per ampere into the input stage's two copies, or into source's nodes."""
         if self.mode != "normal":
             raise ModelError("the notch's response is defined in normal mode only")
-        source = np.zeros(len(NODES), dtype=complex)
-        for node in INPUT_NODES:
-            source[INDEX[node]] = 1.0
+        if source is None:
+            source = np.zeros(len(NODES), dtype=complex)
+            for node in INPUT_NODES:
+                source[INDEX[node]] = 1.0
         voltages = np.linalg.solve(self.matrix(s, scale), source)
         return complex(self.output_row(s, scale) @ voltages)
 
+    def periphery(self, frequency):
+        """Input stage copies into i1 and a1, the share of the mixer's current it takes, and the TIA."""
+        table = self.parameters.get("periphery")
+        if table is None:
+            return 1.0, 1.0, 1.0, 1.0
+        freq = np.log(table["freq"])
+        if not freq[0] <= math.log(frequency) <= freq[-1]:
+            raise ModelError(f"{frequency:g} Hz is outside the input stage's and TIA's measured band")
+
+        def at(key):
+            values = np.array(table[key])
+            x = math.log(frequency)
+            return complex(np.interp(x, freq, values[:, 0]), np.interp(x, freq, values[:, 1]))
+
+        # the mixer is a Norton source of 20 kOhm and 2 pF
+        mixer = 1.0 / (1.0 / MIXER_RESISTANCE + 2j * math.pi * frequency * MIXER_CAPACITANCE)
+        share = mixer / (mixer + at("input_impedance"))
+        return at("input_i1"), at("input_a1"), share, -at("transimpedance")
+
     def response(self, freq, scale=None):
-        return np.array([self.transfer(2j * math.pi * f, scale) for f in np.atleast_1d(freq)])
+        """Output per ampere of mixer current: mixer share, input stage, ladder and TIA."""
+        gains = []
+        for frequency in np.atleast_1d(freq):
+            into_i1, into_a1, share, transimpedance = self.periphery(frequency)
+            source = np.zeros(len(NODES), dtype=complex)
+            source[INDEX["i1"]], source[INDEX["a1"]] = into_i1, into_a1
+            gains.append(share * transimpedance * self.transfer(2j * math.pi * frequency, scale, source))
+        return np.array(gains)
 
 
 # frequency-domain measures

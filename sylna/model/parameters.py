@@ -11,6 +11,9 @@ from .ladder import A_NODES, NODES, OTAS, ROLE_OF, copy_active
 MODES = ("normal", "test")
 COPY_KINDS = ("plain", "gated_on", "gated_off")
 
+# the input stage and TIA are kept over this band, in Hz
+PERIPHERY_BAND = (50e3, 30e6)
+
 # largest plausible values, to catch a unit slip (pF written as F, uS as S)
 MAX_GM = 1e-3
 MAX_DELAY = 1e-7
@@ -105,6 +108,24 @@ def validate(parameters):
     for node, damper in dampers.items():
         _number(_table(damper, "resistance", f"dampers.{node}"), f"dampers.{node}.resistance", positive=True, high=MAX_RESISTANCE)
         _number(_table(damper, "capacitance", f"dampers.{node}"), f"dampers.{node}.capacitance", positive=True, high=MAX_CAPACITANCE)
+
+    periphery = parameters.get("periphery")
+    if periphery is not None:
+        freq = _table(periphery, "freq", "periphery")
+        if not isinstance(freq, list) or len(freq) < 2:
+            raise ParameterError("parameter periphery.freq must list at least two frequencies")
+        values = [_number(value, f"periphery.freq[{index}]", positive=True) for index, value in enumerate(freq)]
+        if any(b <= a for a, b in zip(values, values[1:])):
+            raise ParameterError("parameter periphery.freq must rise")
+        for key in ("input_i1", "input_a1", "input_impedance", "transimpedance"):
+            table = _table(periphery, key, "periphery")
+            if not isinstance(table, list) or len(table) != len(freq):
+                raise ParameterError(f"parameter periphery.{key} must hold one complex value per frequency")
+            for index, pair in enumerate(table):
+                if not isinstance(pair, list) or len(pair) != 2:
+                    raise ParameterError(f"parameter periphery.{key}[{index}] must be [real, imaginary]")
+                for part in pair:
+                    _number(part, f"periphery.{key}[{index}]", high=1e9)
 
     load = _table(parameters, "c2_load", "")
     _number(_table(load, "conductance", "c2_load"), "c2_load.conductance", high=MAX_CONDUCTANCE)
@@ -202,7 +223,20 @@ def build(measured, core, sections, temp, vdd, trim, mode, counts=None):
         "resistance": impedance_high.real,
         "capacitance": -1 / (2 * math.pi * blocks.PHASE_AT * impedance_low.imag),
     }
+    periphery = measured["periphery"]
+    band = (freq >= PERIPHERY_BAND[0]) & (freq <= PERIPHERY_BAND[1])
+
+    def pairs(values):
+        return [[float(value.real), float(value.imag)] for value in values[band]]
+
     parameters = {
+        "periphery": {
+            "freq": [float(value) for value in freq[band]],
+            "input_i1": pairs(periphery["input_oa"]),
+            "input_a1": pairs(periphery["input_ob"]),
+            "input_impedance": pairs(periphery["input_impedance"]),
+            "transimpedance": pairs(periphery["transimpedance"]),
+        },
         "condition": {"mode": mode, "temp": temp, "vdd": vdd, "trim": int(trim), "tail": measured["tail"], "iref": measured["iref"]},
         "otas": otas,
         "copy_admittance": {

@@ -1,6 +1,6 @@
 # SYLNA model
 
-The model is the notch ladder written as its signal-flow graph in Python (`sylna/model/`). Each of the nine OTAs has one transconductance per output copy, with a pole and a delay for its excess phase, and each node carries its capacitors, its parasitics and the output admittance of every copy that lands on it. The A nodes carry their dampers. The nodal equations Y·V = I are solved at each frequency, with the input stage's two copies of the mixer current into i1 and A1 and the output taken as the sum of INT3's and DIF3's copies into the TIA's virtual ground. With ideal OTAs at 63 uS and the ladder's capacitor values the model gives the 0.1 dB Chebyshev band-stop with its notch and zeros at the analytic 2.0 MHz, which `tests/test_model.py` checks.
+The model is the notch ladder written as its signal-flow graph in Python (`sylna/model/`). Each of the nine OTAs has one transconductance per output copy, with a pole and a delay for its excess phase, and each node carries its capacitors, its parasitics and the output admittance of every copy that lands on it. The A nodes carry their dampers. The nodal equations Y·V = I are solved at each frequency, with the input stage's two copies of the mixer current into i1 and A1 and the output taken as the sum of INT3's and DIF3's copies into the TIA's virtual ground. The response is taken from the mixer's Norton current (20 kOhm and 2 pF), as the notch bench takes it, through the input stage's and TIA's measured transfer functions. With ideal OTAs at 63 uS and the ladder's capacitor values the model gives the 0.1 dB Chebyshev band-stop with its notch and zeros at the analytic 2.0 MHz, which `tests/test_model.py` checks.
 
 ## Where the parameters come from
 
@@ -15,6 +15,7 @@ The model bench (`benches/model.py`, signoff bench `model`) simulates the blocks
 | A-node damper | its 16 kOhm res_high_po and 66 fF MIM driven together |
 | c2's own load | the test cell and the squarer, in the mode of the run |
 | copy count | the `ota_output` instances of `netlist/section.spice` and `netlist/resonator.spice` |
+| input stage and TIA | AC of each on its own trim-mirror output: the two output copies and the input impedance per ampere in, and the TIA's transimpedance, kept from 50 kHz to 30 MHz |
 | noise | each role's copy at 700 kHz, and a copy alone with noiseless gates |
 | tail and bias | the bias cell, the trim mirror and ota_bias at each code, at 27 C and 1.8 V for the trim and at −40, 27 and 85 C at the corner's supply |
 
