@@ -9,7 +9,7 @@ from ..trim import TrimSearch, target_code
 from . import blocks, parameters
 from .ladder import (
     INDEX, OTAS, Ladder, loop_zero, noise_shares, notch, nulls, oscillation,
-    transmission_zeros, _muller,
+    transmission_zeros, find_root,
 )
 
 # the datasheet trim, as the transistor benches run it
@@ -92,7 +92,7 @@ def a_node_q(parameters_set, mismatch=0.0):
         y = ladder.matrix(s, scale)
         return np.linalg.det(y / np.abs(np.diag(y)).max())
 
-    pole = _muller(determinant, start)
+    pole = find_root(determinant, start)
     return abs(pole) / (-2 * pole.real), abs(pole) / (2 * math.pi)
 
 

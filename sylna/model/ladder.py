@@ -300,14 +300,14 @@ def transmission_zeros(ladder, seeds=None):
         seeds = [loop_zero(ladder, loop) for loop in ZERO_LOOPS]
     found = []
     for seed in seeds:
-        found.append(_muller(lambda s: _deflated(ladder, s, found), 2j * math.pi * seed))
+        found.append(find_root(lambda s: _deflated(ladder, s, found), 2j * math.pi * seed))
 
     named = {}
     for loop, arm in ZERO_LOOPS.items():
         shifted = Ladder(_scaled_capacitance(ladder.parameters, arm["nodes"], 1.001))
         moves = []
         for zero in found:
-            moved = _muller(lambda s: shifted.transfer(s), zero)
+            moved = find_root(lambda s: shifted.transfer(s), zero)
             moves.append(abs(moved - zero) / abs(zero))
         named[loop] = int(np.argmax(moves))
     if sorted(named.values()) != [0, 1, 2]:
@@ -329,7 +329,7 @@ def _scaled_capacitance(parameters, nodes, factor):
     return copy
 
 
-def _muller(function, start, tolerance=1e-12, iterations=100):
+def find_root(function, start, tolerance=1e-12, iterations=100):
     points = [start * 0.99, start * 1.01, start]
     values = [function(point) for point in points]
     for _ in range(iterations):

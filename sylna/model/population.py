@@ -8,6 +8,7 @@ import numpy as np
 
 from ..trim import TrimSearch
 from . import blocks
+from .analysis import counter_code
 from .ladder import INDEX, INPUT_NODES, NODES, OTAS, ZERO_LOOPS, Ladder, ModelError, copy_active, copy_gm, loop_zero, oscillation
 
 SEED = 1
@@ -133,7 +134,7 @@ class Population:
         factor = math.sqrt(scale[columns[("int2", 4)]] * scale[columns[("dif2", 6)]])
 
         def read(trim):
-            return min(math.floor(16 * 32e6 / (self.oscillator[trim] * factor) + 0.5), 1023)
+            return counter_code(self.oscillator[trim] * factor)
 
         return TrimSearch(read, self.target, self.exponent).run().trim
 
