@@ -29,11 +29,11 @@ The model trims itself as the datasheet trims a part. Its test-mode loop (INT2's
 
 | corner | channel reads (trim: code) | model reads | trim | model notch | channel notch | f_error_pct | cpu_s |
 |---|---|---|---|---|---|---|---|
-| tt | 6: 263, 7: 250 | 6: 263, 7: 251 | 6 | 2.0263 MHz | 1.9963 MHz | 1.50 % | 124 |
-| ss_cold | 6: 335, 13: 273, 14: 267 | 6: 337, 13: 272, 14: 267 | 14 | 2.2136 MHz | 2.2273 MHz | 0.61 % | 155 |
-| ff_hot | 6: 200, 2: 269, 3: 244 | 6: 200, 2: 271, 3: 244 | 2 | 1.9760 MHz | 1.9554 MHz | 1.05 % | 147 |
+| tt | 6: 263, 7: 250 | 6: 263, 7: 251 | 6 | 2.0263 MHz | 1.9963 MHz | 1.50 % | 105 |
+| ss_cold | 6: 335, 13: 273, 14: 267 | 6: 337, 13: 272, 14: 267 | 14 | 2.2136 MHz | 2.2273 MHz | 0.61 % | 127 |
+| ff_hot | 6: 200, 2: 269, 3: 244 | 6: 200, 2: 271, 3: 244 | 2 | 1.9760 MHz | 1.9554 MHz | 1.05 % | 167 |
 
-Run: `signoff sim signoff/sylna.toml model --corner tt,ss_cold,ff_hot`, build/sim/model (commit cabe848). cpu_s includes the transistors' trim and notch, about 80 s of each.
+Run: `signoff sim signoff/sylna.toml model --corner tt,ss_cold,ff_hot`, build/sim/model (commit c93f579). cpu_s includes the transistors' trim and notch, about 80 s of each.
 
 ## The three zeros
 
@@ -57,8 +57,9 @@ The same run prints each OTA's share of the input noise at 700 kHz (`noise_<ota>
 | largest noise shares (pA²/Hz) | INT2 150, INT3 147, DIF3 103, INT1 88 | INT2 82, INT3 73, INT1 51, DIF3 50 | INT2 148, INT3 145, DIF3 100, INT1 86 |
 | A2 loops' Q (−10 %, +10 %) | 1.81, 1.82 | 0.86, 0.88 | 2.32, 2.31 |
 | notch at −40, 27, 85 C | 2.106, 2.026, 1.932 MHz | 2.214, 2.030, 1.844 MHz | 2.019, 2.016, 1.976 MHz |
+| gain at 8 MHz against 100 kHz, at the corner | −0.31 dB | −0.99 dB | −0.04 dB |
 
-The noise covers the ladder's OTAs only. An OTA's shared noise is taken as fully correlated between its copies and each copy adds its own, so the model reads below the channel's .noise (31.0 pA/rtHz at tt with the input stage, TIA and bias).
+At tt the channel's notch bench reads −0.76 dB at 8 MHz (build/sim/notch_tt_nominal), so about 0.45 dB of the channel's loss is not in the model. The sampler's load on the TIA and the input stage's load on i1 and A1 are not modelled. The noise covers the ladder's OTAs only. An OTA's shared noise is taken as fully correlated between its copies and each copy adds its own, so the model reads below the channel's .noise (31.0 pA/rtHz at tt with the input stage, TIA and bias).
 
 `make model` runs the bench at the three corners and the population bench `model_population` at tt, and writes the figures to build/model/ and the histogram to doc/plots/model_mismatch.png. The population draws 10,000 parts from the copy gm errors of 12 fixed-seed kit mismatch samples of the blocks (an error shared by each OTA's copies and one of each copy's own), trims each part through its own oscillator and reads its notch, attenuation and zeros.
 
