@@ -206,6 +206,11 @@ These came out of the corners once the drawn core was in the channel. ``build/si
      - At ss_cold the part trims to code 14. At -40 C and 1.62 V the oscillator sits 8 % below the notch, and the drawn core runs at 1.69 to 1.73 MHz at 85 C (CI run of commit 7aa17a8). At -40 C the vbp sink of ota_bias is in triode and the fold sources carry less than 1.5 bias units (doc/failures/vbp_sink_headroom.md). The schematic sweep there shows every OTA device at least 47 mV from triode and the oscillator above the notch (run ``build/sim/h1_ts_ss_cold_-40_1.62``), so the cold gap on the drawn part is not explained yet.
      - Not mended. At 85 C the part runs out of room on the PMOS side. vbpc follows vdd while the output copies sit at vcm, so the output cascodes leave saturation at 1.62 V and the fold sources at 1.98 V, and at 1.62 V no vbpc serves both (doc/failures/ota_headroom_hot.md). It needs a vbpc that follows vcm and about 100 mV more room in the OTA's copy stack, or a trim centre that leaves ss_cold lower codes.
      - ``test_frequency`` and ``oscillation_frequency`` (signoff/pending), ``ota_dc`` in ``make review``.
+   * - F7
+     - medium
+     - The drawn core's resonator in test mode peaks at 1.513 MHz in a small-signal AC at ss, 27 C, 1.8 V and trim 6, against 1.762 MHz with the core's schematic in its place, so a model built from the schematic OTA ran its oscillator 4.7 % fast at ss_cold and trimmed two codes low (doc/failures/model_agreement.md).
+     - The layout draws each input device as two fingers of W=1 where the schematic has one W=2 device, which LVS merges, and its mirror gates carry extracted wiring. Read from the extraction, the core's copies have 1.7 % less gm at tt and mirror poles of 23 to 64 MHz against 230 to 460 MHz in the schematic cell. The model therefore takes INT2 and DIF2 from the drawn core itself. The layout is unchanged.
+     - ``model_agreement`` at every corner.
 
 Review of the drawn channel
 ---------------------------
@@ -229,7 +234,7 @@ The channel with its drawn core (commit 5fe6343) was run again from a clean clon
    * - R20
      - high
      - The A-node rule read the damping off the admittance's real part. With each loop OTA's excess phase, the node's equation s C_A (gm + s C_A) + 2 gm^2 = 0 reaches Q of 5 at 15 degrees, and a DIF2 +A2 copy 10 % stronger than RES2 takes most of the margin left.
-     - R20FIX
+     - Not mended in this design. The dampers (16 kOhm and 66 fF on each A node) still hold the loops. The model now gives the A2 loops' Q from each OTA's measured phase with DIF2's +A2 copy 10 % weaker and stronger than RES2: 1.81 and 1.82 at tt, 0.86 and 0.88 at ss_cold, 2.32 and 2.31 at ff_hot (model bench, run ``build/sim/model``, commit c93f579). These come from the whole ladder's poles near the ringing frequency, not from the reduced A-node equation, and the ss_cold pair may be another pole. Sizing the DIF and RES OTAs by this rule is part of the noise work on the OTA.
      - ``ladder_stability`` at every corner, ``ladder_stability_mismatch`` on 12 trimmed samples, and the model bench's Q figures.
    * - R21
      - high
@@ -240,14 +245,14 @@ The channel with its drawn core (commit 5fe6343) was run again from a clean clon
      - medium
      - The plan still described a tanh limiter, which would settle at 52 to 106 mV at 85 C and swing each DIF2 fold side past a 3.3 uA bias.
      - The amplitude loop in ``c2_test`` is what is built, and the datasheet describes it. DIF2 keeps its 5.25 uA fold sides in this design. The fold side's peak is not printed yet.
-     - ``testmode`` at every corner prints amp_final_mv. R22AMP
+     - ``testmode`` at every corner prints amp_final_mv. DIF2's fold-side peak beside it is not printed yet.
    * - R23
      - high
      - Current mismatch and flicker both scale as gm_eff^2/(W L), so degeneration at a held pole improves copy mismatch only about 1.45 times, while each section's zero must track the resonator's within about 2 % (one sigma).
-     - R23FIX
+     - Not mended in this design. The model's population of 10,000 parts (12 fixed-seed kit mismatch samples of the blocks, run ``build/sim/model_population``, commit 1885a32) puts each zero's sigma at 3.5 to 3.9 % after trim and each section's zero against the resonator's at 4.3 %, with 93.0 % of parts inside 1.76 to 2.24 MHz. The sigmas come from the sampled copy gm errors, not yet from Pelgrom areas of each copy and tail, and the drawn core's finger devices were not sampled apart, so they are a lower bound.
      - notch_frequency_mismatch and test_frequency_mismatch on 12 trimmed samples (signoff/pending), and the model's zero sigmas.
    * - R24
      - medium
      - At tt the trimmed notch shows nulls at 1.996 and 2.043 MHz while the oscillator reads 1.948 MHz, and no figure said which zero is where.
-     - R24FIX
+     - Answered by the model, not yet mended. The model bench prints the three zeros apart beside its own nulls and oscillator. At tt it puts the resonator's zero at 1.972 MHz and both sections' zeros at 2.026 to 2.027 MHz, with its oscillator at 1.947 MHz, so the channel's lower null (1.996 MHz) is the resonator's and the upper one (2.043 MHz) the two sections' (run ``build/sim/model``, commit c93f579, doc/model.md). The predistortion of each capacitor that brings them within 1 % is part of the headroom work on the OTA.
      - The model bench's zero figures at every corner.

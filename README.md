@@ -73,11 +73,12 @@ The whole of `.ci/run` took 2,822 s (47 minutes) on 8 cores, with the two config
 
 ## Running it
 
-The machine needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45 with its shared library, Icarus Verilog, Magic, Netgen and KLayout, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Python 3 with numpy, scipy, matplotlib and pytest runs the measurement code (all served by PyPI as named). `.ci/run` installs what is missing.
+The machine needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45 with its shared library, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Python 3 with numpy, scipy, matplotlib and pytest runs the measurement code and the model (served by PyPI as named, and by Debian for the system's python3). `.ci/run` installs what is missing.
 
 ```
 make sim     # builds the netlists, the counter and the core's GDS, runs the notch and channel benches at tt, writes doc/plots/response_tt.png
 make layout  # draws resonator_core with Magic into build/layout/ and writes doc/plots/resonator_core.png
+make model   # the model at the three corners and its mismatch population, figures in build/model/ and doc/plots/model_mismatch.png
 make test    # builds everything and runs the measurement code's tests (CI calls this)
 ```
 
@@ -90,8 +91,9 @@ Sign-off is `signoff run signoff/sylna.toml` for the channel and `signoff run si
 | `xschem/` | leaf cells as xschem schematics, hand-drawn except `trim`, which `xschem/generator/trim.py` writes because it is a regular array. `resonator_core` is the LVS source of the drawn core. |
 | `layout/` | `resonator_core.tcl`, the Magic script that draws the core, and the script of its plot |
 | `netlist/` | hand-written SPICE of the sections, resonator, notch and channel |
-| `rtl/` | the counter in SystemVerilog and its build for ngspice's d_cosim |
-| `benches/` | ngspice decks, `trimmed.py`, the driver of every bench that needs a trimmed part, and `crossings.toml` |
-| `sylna/` | measurement code: spectra, trim search, noise, code check, the ngspice session and the trimmed benches |
+| `rtl/` | the counter in SystemVerilog and its build for ngspice's d_cosim; `rtl/tb/` holds its self-checking bench, reference model and reset test |
+| `flow/` | the counter through the stock OpenROAD flow on sky130hd (`flow/run.sh`), its SDC and its slack report |
+| `benches/` | ngspice decks, `trimmed.py`, the driver of every bench that needs a trimmed part, `model.py`, `logic.py`, the datasheet's plots and `crossings.toml` |
+| `sylna/` | measurement code: spectra, trim search, noise, code check, the ngspice session and the trimmed benches; `sylna/model/` is the channel's model (doc/model.md) |
 | `tests/` | pytest tests, cases written here in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked rows and the pending list |
