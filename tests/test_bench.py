@@ -13,6 +13,8 @@ from sylna.bench import (
     CLK_PERIOD, CLK_PHASE, OSCILLATOR_OFFSET_PCT, SETTLE_CYCLES, counter_code, counter_image,
     deepest_frequency, envelope, rising_edges, window_start,
 )
+from sylna.bench.measure_noise import write_spectrum
+from sylna.bench.waveform import decimate
 from sylna.trim import TIMEOUT_CODE, target_code
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -172,6 +174,12 @@ def test_noise(tmp_path):
     assert figures["in_pa_rthz"] == pytest.approx(expected, rel=0.01)
     assert figures["in_pa_rthz"] < figures["folded_estimate_pa_rthz"] < 3 * figures["in_pa_rthz"]
 
+    # the spectrum beside it, in pA/rtHz
+    spectrum = np.loadtxt(tmp_path / "noise.csv", delimiter=",", skiprows=1)
+    assert (tmp_path / "noise.csv").read_text().startswith("frequency_hz,in_pa_rthz\n")
+    assert spectrum[0, 0] == pytest.approx(100e3) and 39e6 < spectrum[-1, 0] <= 40e6
+    assert np.interp(0.7e6, spectrum[:, 0], spectrum[:, 1]) == pytest.approx(expected, rel=0.01)
+
 
 def test_thd(tmp_path):
     result, figures = run_bench(tmp_path, "thd", part(tmp_path, hd2=0.1))
@@ -189,6 +197,18 @@ def test_testmode(tmp_path):
     assert figures["f_error_pct"] == pytest.approx(1.0, abs=0.01)
     assert figures["amp_error_20us_pct"] == pytest.approx(100 * math.exp(-20 / 6), abs=0.2)
     assert 0 <= figures["code_error"] <= 1
+
+    # start-up of c2: 50 mV final amplitude around 0.9 V, rising with 6 us
+    startup = np.loadtxt(tmp_path / "c2_startup.csv", delimiter=",", skiprows=1)
+    assert (tmp_path / "c2_startup.csv").read_text().startswith("time_us,c2_mv\n")
+    assert 1000 < startup.shape[0] <= 4001
+    assert np.all(np.diff(startup[:, 0]) > 0)
+    assert startup[-1, 0] == pytest.approx(61.0105, abs=1e-3)
+    late = startup[startup[:, 0] > 50, 1]
+    assert late.max() - 900 == pytest.approx(50, rel=0.05)
+    assert 900 - late.min() == pytest.approx(50, rel=0.05)
+    early = startup[(startup[:, 0] > 1.5) & (startup[:, 0] < 3), 1]
+    assert early.max() - 900 < 20
 
 
 def test_supply(tmp_path):
@@ -225,13 +245,19 @@ def test_channel(tmp_path):
     assert 2 <= figures["trim_reads"] <= 3
     assert figures["trim_code"] == pytest.approx(16 * 32e6 / notch_frequency(f6, trim), abs=1)
     assert figures["code_check_counts"] <= 1
+    assert abs(figures["channel_code"] - figures["trim_code"]) <= 1
+    assert re.search(rf"code at trim {trim}: \d+ on the test-mode core, \d+ on the whole channel", result.stdout)
 
     # equal tones from the mixer, then the stand-in's notch alone
     f0 = notch_frequency(f6, trim)
     expected = notch_db(f0, 0.7e6) - notch_db(f0, 2e6)
     assert figures["rejection_db"] == pytest.approx(expected, abs=0.3)
     assert figures["ac_rejection_db"] == pytest.approx(expected, abs=0.01)
-    assert figures["cpu_s"] > 0
+
+    # the counted read runs in a child process, whose time is in cpu_s too
+    phases = figures["trim_cpu_s"] + figures["counted_read_cpu_s"] + figures["record_cpu_s"]
+    assert min(figures["trim_cpu_s"], figures["counted_read_cpu_s"], figures["record_cpu_s"]) > 0
+    assert phases <= figures["cpu_s"] <= phases + 1
 
 
 def test_channel_dead_oscillator_fails(tmp_path):
@@ -242,12 +268,42 @@ def test_channel_dead_oscillator_fails(tmp_path):
     assert "rejection_db" not in figures
 
 
+def test_dead_whole_channel_fails(tmp_path):
+    # the test-mode core trims, and the whole channel's counted read times out
+    result, figures = run_bench(tmp_path, "channel", part(tmp_path, whole_dead=1))
+    assert result.returncode != 0
+    assert "dead oscillator in the whole channel" in result.stderr
+    assert "code 1023" in result.stderr
+    assert "rejection_db" not in figures
+
+
+@pytest.mark.parametrize("offset", [3.0, -3.0])
+def test_whole_channel_apart_from_the_core_fails(tmp_path, offset):
+    # 3 % moves the code by about 8 counts either way
+    result, figures = run_bench(tmp_path, "channel", part(tmp_path, whole_offset_pct=offset))
+    assert result.returncode != 0
+    assert "counts apart" in result.stderr
+    assert "rejection_db" not in figures
+
+
 def test_missing_counter_image_fails(tmp_path):
     options = ("--counter", str(tmp_path / "absent.vvp"))
     result, figures = run_bench(tmp_path, "channel", STAND_IN, options=options)
     assert result.returncode != 0
     assert "counter image" in result.stderr and "make rtl" in result.stderr
     assert not figures
+
+
+@pytest.mark.parametrize("request_text", ["", "{\"trim\": 6}", "not json"])
+def test_counted_read_refuses_a_garbled_request(tmp_path, request_text):
+    request = tmp_path / "request.json"
+    request.write_text(request_text)
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "counted_read.py"), str(request)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode == 1
+    assert "counted read:" in result.stderr
 
 
 def test_counter_image_needs_a_lowercase_path(tmp_path):
@@ -302,3 +358,20 @@ def test_resonator(tmp_path):
     trim = figures["trim"]
     expected = notch_frequency(f6, trim, temp=-40, tempco=1e-3) * 1.02
     assert figures["f_osc_mhz"] == pytest.approx(expected / 1e6, rel=1e-3)
+
+
+def test_decimate_keeps_the_ends():
+    time = np.arange(10001) * 1e-9
+    kept_time, kept_values = decimate(time, 2 * time, 4000)
+    assert 3000 < kept_time.size <= 4001
+    assert kept_time[0] == 0 and kept_time[-1] == time[-1]
+    assert np.allclose(kept_values, 2 * kept_time)
+    with pytest.raises(MeasurementError):
+        decimate(time, time[:-1], 4000)
+
+
+def test_noise_spectrum_needs_matching_vectors(tmp_path):
+    with pytest.raises(MeasurementError):
+        write_spectrum(tmp_path / "noise.csv", np.array([1e5, 1e6]), np.array([1e-12]))
+    with pytest.raises(MeasurementError):
+        write_spectrum(tmp_path / "noise.csv", np.array([1e6, 1e5]), np.array([1e-12, 2e-12]))

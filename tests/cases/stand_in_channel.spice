@@ -4,7 +4,7 @@
 
 .subckt channel vdd vss iin out hold clk32 test_en trim0 trim1 trim2 trim3 clk_osc c2probe
 + params: f6=2.0e6 offset_pct=0 dead=0 tempco=0 supply_coeff=0 hd2=0 idd=0.6m
-+ amplitude=50m rise_us=2 rin=1m ripple=0
++ amplitude=50m rise_us=2 rin=1m ripple=0 whole=1 whole_dead=0 whole_offset_pct=0
 
 * input held at 0.9 V behind rin, its current into a 100 kohm transimpedance
 vsense iin input dc 0
@@ -41,8 +41,8 @@ bsupply vdd vss i = {idd}*v(vdd,vss)/1.8
 
 * Test mode: a phase accumulator in cycles and a first-order envelope. The
 * 1e15 ohm leak only gives the phase node a DC path.
-benable enable vss v = (1 - {dead})*(v(test_en,vss) > v(vdd,vss)/2)
-bphase vss phase i = 1e-6*v(enable,vss)*v(freq,vss)*(1 + {offset_pct}/100)
+benable enable vss v = (1 - {dead})*(1 - {whole*whole_dead})*(v(test_en,vss) > v(vdd,vss)/2)
+bphase vss phase i = 1e-6*v(enable,vss)*v(freq,vss)*(1 + {offset_pct}/100)*(1 + {whole*whole_offset_pct}/100)
 cphase phase vss 1p
 rphase phase vss 1e15
 benvelope vss envelope i = {1e-12/(rise_us*1e-6)}*({amplitude}*v(enable,vss) - v(envelope,vss))
@@ -50,3 +50,9 @@ cenvelope envelope vss 1p
 bc2 c2probe vss v = 0.9 + v(envelope,vss)*sin(6.283185307*v(phase,vss))
 bsquarer clk_osc vss v = v(enable,vss)*v(vdd,vss)*(0.5 + 0.5*tanh(8*sin(6.283185307*v(phase,vss))))
 .ends channel
+
+* Test-mode core of the trim reads: the same part with its whole-channel
+* parameters off and clk32 grounded.
+.subckt test_core vdd vss test_en trim0 trim1 trim2 trim3 clk_osc c2probe
+xpart vdd vss iin out hold vss test_en trim0 trim1 trim2 trim3 clk_osc c2probe channel whole=0
+.ends test_core
