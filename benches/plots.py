@@ -78,7 +78,7 @@ def plot_startup(axis, curves):
     for label, path in curves:
         time_us, c2_mv = read_columns(path, ("time_us", "c2_mv"))
         axis.plot(time_us, c2_mv, label=label, linewidth=0.6)
-    axis.set_xlabel("time after test_en (us)")
+    axis.set_xlabel("time (us), test_en rising at 1 us")
     axis.set_ylabel("c2 (mV)")
     if len(curves) > 1:
         axis.legend(fontsize=8)

@@ -15,6 +15,13 @@ TRIM_OFFSET = 2.5
 NOMINAL_CODE = 256
 TIMEOUT_CODE = 1023
 
+# trim conditions and characterisation
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+# oscillator against notch at tt on the extracted core (testmode, run build/sim/g4_testmode_tt)
+OSCILLATOR_OFFSET_PCT = -2.4
+TRIM_EXPONENT = 0.4
+
 
 def check_trim(trim):
     """Return trim as an int, or raise TrimCodeError outside 0 to 15."""

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import MeasurementError
-from ..trim import FIRST_TRIM
+from ..trim import FIRST_TRIM, OSCILLATOR_OFFSET_PCT, TRIM_EXPONENT, TRIM_TEMP, TRIM_VDD  # noqa: F401
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -21,13 +21,6 @@ CHANNEL_PINS = (
     "trim0", "trim1", "trim2", "trim3", "clk_osc", "c2probe",
 )
 CORE_PINS = ("vdd", "vss", "test_en", "trim0", "trim1", "trim2", "trim3", "clk_osc", "c2probe")
-
-# trim conditions and characterisation
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.8
-# oscillator against notch at tt on the extracted core (testmode, run build/sim/g4_testmode_tt)
-OSCILLATOR_OFFSET_PCT = -2.4
-TRIM_EXPONENT = 0.4
 
 # clocks and test mode
 CLK_PERIOD = 31.25e-9

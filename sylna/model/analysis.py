@@ -5,16 +5,13 @@ import math
 
 import numpy as np
 
-from ..trim import TrimSearch, target_code
+from ..trim import OSCILLATOR_OFFSET_PCT, TRIM_EXPONENT, TrimSearch, target_code  # noqa: F401
 from . import blocks, parameters
 from .ladder import (
     INDEX, OTAS, Ladder, loop_zero, noise_shares, notch, nulls, oscillation,
     transmission_zeros, find_root,
 )
 
-# the datasheet trim, as the transistor benches run it
-OSCILLATOR_OFFSET_PCT = -2.4
-TRIM_EXPONENT = 0.4
 CLOCK = 32e6
 PERIODS = 16
 TIMEOUT_CODE = 1023

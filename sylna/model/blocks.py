@@ -8,6 +8,7 @@ import numpy as np
 
 from .. import MeasurementError
 from ..ngspice import Session
+from ..trim import TRIM_TEMP, TRIM_VDD
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -42,8 +43,6 @@ REFERENCE = 100e3
 PHASE_AT = 2e6
 FIT_AT = 100e6
 NOISE_AT = 700e3
-TRIM_TEMP = 27.0
-TRIM_VDD = 1.8
 TEMPERATURES = (-40.0, 27.0, 85.0)
 
 

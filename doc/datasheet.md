@@ -66,7 +66,7 @@ The squarer turns c2 into clk_osc. The counter waits 640 clk32 cycles (20 us) af
 
 ## Trim procedure
 
-The tester trims each part once, at 27 C and 1.8 V, through the code. The oscillator runs a little below the notch, so the target is 256 corrected by the characterised offset between the two, 256 / (1 + offset). With the offset of -2.4 % measured at tt on the extracted core, the target is 262.3. The same offset (`OSCILLATOR_OFFSET_PCT` in the trimmed benches) is used by every bench that trims a part.
+The tester trims each part once, at 27 C and 1.8 V, through the code. The oscillator runs a little below the notch, so the target is 256 corrected by the characterised offset between the two, 256 / (1 + offset). With the offset of -2.4 % measured at tt on the extracted core, the target is 262.3. The same offset (`OSCILLATOR_OFFSET_PCT` in `sylna/trim.py`) is used by every bench that trims a part and by the model.
 
 1. Set trim = 6 with test_en low, raise test_en, wait for done and read the code. Take test_en low again.
 2. Predict the trim from f proportional to (2.5 + trim)^0.4 and the target, and read it with its own rise of test_en.
