@@ -14,7 +14,7 @@ The trimmed response at tt, from the notch bench of the CI run named under Resul
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit 7aa17a8, whose `signoff run signoff/sylna.toml` and `signoff run signoff/resonator.toml` left their tables in `build/signoff/*/spec/table.md`. The middle resonator's core is simulated from its Magic extraction, and every other cell from its schematic with junction areas and estimated wire loads. No figure comes from the model, which is not built yet. Where a row holds over several conditions, the worst value is given with the condition that made it.
+Every figure below comes from one `bash .ci/run` on a clean clone of commit RUNCOMMIT, whose `signoff run signoff/sylna.toml` and `signoff run signoff/resonator.toml` left their tables in `build/signoff/*/spec/table.md`. The middle resonator's core is simulated from its Magic extraction, and every other cell from its schematic with junction areas and estimated wire loads (signoff's tables call such a row "on the schematic"). The model's figures are the model bench's, built from block simulations at the same corner. Where a row holds over several conditions, the worst value is given with the condition that made it.
 
 | row | limit | tt, 27 C, 1.8 V | worst | worst at | met |
 |---|---|---|---|---|---|
@@ -26,26 +26,29 @@ Every figure below comes from one `bash .ci/run` on a clean clone of commit 7aa1
 | gain at 8 MHz against 100 kHz, from the mixer | +-1 dB | -0.76 dB | -1.47 dB | ss_cold, -40 C, 1.62 V | no |
 | THD, 3 uA peak at 700 kHz, sampled output | <= 1 % | 0.15 % | 0.46 % | ss_cold | yes |
 | input-referred noise at 700 kHz, .noise | <= 15 pA/rtHz | 31.0 pA/rtHz | 31.0 pA/rtHz | tt | no |
-| folded noise with the 32 MHz sampler (estimate from .noise) | none | 36.7 pA/rtHz | 39.9 pA/rtHz | ff_hot | |
 | test-mode frequency against the notch | <= 3 % | 2.42 % | 8.21 % | ss_cold | no |
 | test-mode frequency, 12 mismatch samples | <= 3 % | | 19.1 % | tt, sample 10 | no |
 | test-mode amplitude at 20 us against final | <= 10 % | 0.26 % | 0.70 % | ss_cold | yes |
 | code against 16 counted periods | <= 1 count | 0.09 | 0.69 | ff_hot | yes |
 | supply current, test mode off | <= 1.1 mA | 0.79 mA | | tt only | yes |
-| TIA phase margin into the sampler, all 16 codes | >= 45 deg | 69.5 deg | 64.8 deg | ss_cold | yes |
-| input stage phase margin with the mixer, all 16 codes | >= 45 deg | 50.0 deg | 47.5 deg | ff_hot | yes |
-| ladder ripple 20 to 25 us after a 1 uA step, trimmed | <= 1 mV | 0.027 mV | 0.080 mV | ss_cold | yes |
+| TIA phase margin into the sampler, all 16 codes | >= 45 deg | | 64.8 deg | ss_cold | yes |
+| input stage phase margin with the mixer, all 16 codes | >= 45 deg | | 47.5 deg | ff_hot | yes |
+| ladder ripple 20 to 25 us after a 1 uA step, trimmed | <= 1 mV | | 0.080 mV | ss_cold | yes |
 | ladder ripple 4.5 to 6.5 us after the step, 12 mismatch samples | <= 1 mV | | 0.52 mV | tt, sample 8 | yes |
-| reference current after a supply ramp | >= 4 uA | 10.0 uA | 6.23 uA | ss_cold, 1 and 100 us ramps | yes |
+| reference current after a supply ramp | >= 4 uA | | 6.23 uA | ss_cold, 1 us ramp | yes |
 | channel rejection, trimmed through the counter, at typical | >= 30 dB | 76.3 dB | | tt only | yes |
 | channel rejection at every corner | >= 30 dB | 76.3 dB | 68.9 dB | ss_cold | yes |
-| drawn core: oscillation after a one-point trim (signoff/resonator.toml) | 1.76 to 2.24 MHz | 1.80 to 2.09 MHz over the supply and temperature ends | 1.69 MHz | ss_cold, 85 C, 1.98 V | no |
-| model against transistors | <= 3 % | not built | | | no |
-| counter bench, reset test and flow | 0 | not built | | | no |
+| model notch against the transistors' (model) | <= 3 % | 1.50 % | 1.50 % | tt (0.61 % at ss_cold, 1.05 % at ff_hot) | yes |
+| counter bench failures, reset test unknowns | 0 | 0 and 0 | | no corner | yes |
+| counter flow: setup and hold slack, slow and fast libraries, 5 % derate | >= 0 ns | | 22.54 and 0.198 ns | slow (setup), fast (hold) | yes |
+| counter flow: violations after detailed routing | 0 | | 0 | | yes |
+| drawn core: oscillation after a one-point trim (signoff/resonator.toml) | 1.76 to 2.24 MHz | | 1.693 MHz | ss_cold, 85 C, 1.98 V | no |
 | stretch: attenuation at typical | >= 40 dB | 111.7 dB | | tt only | yes |
-| stretch: notch spread over temperature | <= 6 % | 7.1 % | 11.8 % | ss_cold | no |
+| stretch: notch spread over temperature | <= 6 % | | 11.8 % | ss_cold | no |
 
-Every row that is not met stands in `signoff/pending` with its reason and the notes that record the attempts on it. The stretch row on the temperature spread is the exception. A stretch row gates nothing, and `signoff run` prints it as a note and refuses a pending row under which nothing fails, so it stands here and in doc/failures/ota_headroom_hot.md. Both planted faults are caught: INT1's +i2 sign fails the attenuation row, and two C_C2 units left off their track fail LVS of the drawn core.
+Every row that is not met stands in `signoff/pending` with its reason and the notes that record the attempts on it. The stretch row on the temperature spread is the exception. A stretch row gates nothing, and `signoff run` prints it as a note and refuses a pending row under which nothing fails, so it stands here and in doc/failures/ota_headroom_hot.md. All four planted faults are caught: INT1's +i2 sign fails the test-mode amplitude row (testmode), a dropped INT3 +out copy fails the 0.5 MHz passband row (notch), a counter that counts 15 periods fails the counter bench, and two C_C2 units left off their track fail LVS of the drawn core.
+
+The model (`sylna/model/`, doc/model.md) trims itself through its own oscillator to the same code as the transistors at every corner (6, 14 and 2). It puts the resonator's zero at 1.972 MHz and both sections' zeros at 2.026 MHz at tt, so the channel's lower null (1.996 MHz) is the resonator's. The counter's checks and its flow are described in doc/counter.md.
 
 ### The drawn core
 
@@ -53,23 +56,27 @@ Every row that is not met stands in `signoff/pending` with its reason and the no
 
 ### CPU time per bench
 
-Each bench is one ngspice process on one thread, and every trimmed bench includes two or three test-mode reads. The times are the cpu_s figures of the same CI run.
+Each bench run is one process on one thread (the channel bench starts its counted reads as child processes of its own). The times are the cpu_s figures of the same CI run, in which sixteen processes shared the 8 cores, so each is about 1.2 to 1.5 times what the same run takes on an idle core.
 
-| bench | CPU at tt | runs in CI |
-|---|---|---|
-| notch | 67 s at 27 C, 77 to 87 s at the ends (79 s a mismatch sample on average, 115 s at most) | 13 at the corners, 12 mismatch samples, 12 more for the planted fault |
-| thd | 229 s | 3 |
-| noise | 67 s | 3 |
-| testmode | 103 s (121 s a mismatch sample on average) | 3, and 12 mismatch samples |
-| supply | 102 s | 1 |
-| tempco | 63 s | 3 |
-| channel (with the counter in d_cosim) | 1,391 s (1,787 s at ss_cold, 1,842 s at ff_hot) | 3 |
-| ladder_stb | 491 s | 3 |
-| ladder_mismatch | 175 s a sample on average | 12 |
-| resonator (drawn core) | 113 to 262 s a point | 12 |
-| tia_stb, input_stb, startup | a few seconds each | 3, 3, 6 |
+| bench | CPU of one run | runs in CI | CPU in all |
+|---|---|---|---|
+| notch | 72 s at tt, up to 170 s (a mismatch sample) | 12 at the corners, 1 at tt, 12 mismatch samples, and the int3_out_missing fault's | 2,825 s without the fault |
+| testmode | 122 s at tt, up to 308 s (a mismatch sample) | 3 at the corners, 12 mismatch samples, and the int1_sign fault's 3 | 2,755 s without the fault |
+| channel | 842 s at tt, 960 s at ss_cold, 926 s at ff_hot | 3 | 2,728 s |
+| ladder_mismatch | 300 s on average, 370 s at most | 12 | 3,601 s |
+| ladder_stb | 674 to 739 s | 3 | 2,084 s |
+| resonator (drawn core) | 195 s on average, 349 s at most | 12 | 2,339 s |
+| thd | 254 to 345 s | 3 | 874 s |
+| model | 125 s at tt, 161 s at ss_cold, 202 s at ff_hot | 3 | 488 s |
+| noise | 89 to 144 s | 3 | 358 s |
+| tempco | 81 to 140 s | 3 | 315 s |
+| supply | 109 s | 1 | 109 s |
+| flow (OpenROAD, 2 threads) | about 3 minutes | 1 | |
+| logic, tia_stb, input_stb, startup | a few seconds each | 1, 3, 3, 6 | |
 
-The whole of `.ci/run` took 2,822 s (47 minutes) on 8 cores, with the two configurations started together. That is over the 30-minute aim. The channel bench at ff_hot alone takes 31 minutes of one core, because its three trim reads and its rejection measurement run the 32 MHz clock. In a 6 us development transient the clock into the counter doubled the time points (11,012 against 5,824 without it). The sampler's share was not measured apart. Its three corners run beside the rest, so CI can't end much before it.
+The channel bench now trims on the test-mode core (bias, trim, ota_bias, the resonator with its test cells and the squarer, `netlist/test_core.spice`) with the counter in d_cosim, then makes one counted read of the whole channel at the chosen trim and fails if the two codes part by more than 2 counts, and then records the two tones on the whole channel. At tt its 842 s split into 68 s of trim reads, 99 s for the whole channel's counted read and 675 s for the two-tone record. In 6 us development transients at tt the whole channel took 11,231 time points with clk32 into the sampler and the counter, 5,005 with it into the counter only, 5,878 into the sampler only and 670 with the clock still, so the clock's edges and not the tones set the record's cost. The record keeps its sampler, its tones, its 15 us settling, its 10 us window and its reltol.
+
+The whole of `.ci/run` took 3,134 s (52 minutes) on 8 cores, with 20,250 s of user CPU. The sign-off of the channel's rows took 2,530 s of it and its three planted faults another 544 s after them, while the drawn core's configuration ran beside it. No run now takes more than 16 minutes of one core, so CI is no longer held by one long run but by the CPU of all of them together: about 20,000 s on 8 cores is 42 minutes at best. Between CI and its 30-minute aim stand the trim reads of every trimmed bench, which run on the whole channel so that a mismatch sample keeps its own devices from the trim to the measurement (67 of the 72 s of the notch run at tt, 164 of 170 s in its slowest mismatch sample), the ladder benches' 0.2 ns steps over their windows (5,685 s), and the model, flow and fault runs that joined CI in this run (about 2,500 s). None of these can be shortened without dropping a point, a sample or a window.
 
 ## Running it
 
