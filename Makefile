@@ -47,12 +47,12 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	    -o $(abspath $(@D)) -N $(notdir $@) $<
 	@test -s $@
 
-# the channel at typical: notch response, its figures and a plot
+# the channel at typical: notch response, its figures and a plot in build/sim
 sim: all
 	signoff sim $(CONFIG) notch --corner tt --at temp=27 --at vdd=1.8 --samples 0 --out $(BUILD)/sim/notch
 	signoff sim $(CONFIG) channel --corner tt --samples 0 --out $(BUILD)/sim/channel
 	$(PYTHON) benches/plots.py response tt=$(BUILD)/sim/notch/spec/notch/tt_temp_27.0_vdd_1.8/response.csv \
-	    --title "SYLNA channel, trimmed, tt (extracted core)" --out doc/plots/response_tt.png
+	    --title "SYLNA channel, trimmed, tt (extracted core)" --out $(BUILD)/sim/response_tt.png
 
 test: all
 	$(PYTHON) -m pytest -q

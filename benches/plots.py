@@ -12,6 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 NOISE_LIMIT_PA = 15.0
+NOISE_PLOT_TOP_PA = 1000.0
 TONE_MHZ = 0.7
 
 
@@ -66,6 +67,8 @@ def plot_noise(axis, curves):
     for label, path in curves:
         frequency, noise = read_columns(path, ("frequency_hz", "in_pa_rthz"))
         axis.loglog([f / 1e6 for f in frequency], noise, label=label, linewidth=1)
+    # Input-referred noise has no meaning where the notch takes the gain away.
+    axis.set_ylim(top=NOISE_PLOT_TOP_PA)
     axis.axhline(NOISE_LIMIT_PA, color="grey", linestyle="--", linewidth=0.8)
     axis.axvline(TONE_MHZ, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlabel("frequency (MHz)")

@@ -229,7 +229,7 @@ The channel with its drawn core (commit 5fe6343) was run again from a clean clon
    * - R19
      - high
      - CI took 47 to 50 minutes on 8 cores, and the channel bench was one serial ngspice run of 1,391 to 1,842 s per corner, so its ss_cold and ff_hot runs alone set about 31 minutes.
-     - R19FIX
+     - The channel bench trims on the test-mode core (``netlist/test_core.spice``: bias, trim, ota_bias, the resonator with its test cells and the squarer) with the counter in d_cosim, makes one counted read of the whole channel at the chosen trim in a process of its own and fails if the two codes part by more than 2 counts, and then records the two tones on the whole channel with its sampler, settling, window and reltol unchanged. It took 842, 960 and 926 s of one core at tt, ss_cold and ff_hot with the same rejection as before (76.3, 68.9 and 84.8 dB), and the codes agreed within 2 counts. int1_sign now fails test_amplitude on the testmode bench (three runs) instead of attenuation on the notch bench (twelve). int3_out_missing fails passband_0m5 on the notch bench, because faults run side by side and one thd run, the other bench it fails, outlasts the notch bench's twelve (a second CI run, commit af506fb). CI as a whole still took 52 minutes, because it is now held by the CPU of all its runs together (about 20,000 s on 8 cores), most of it in the trim reads that every trimmed bench makes on the whole channel so that a mismatch sample keeps its devices. The README's CPU table says what stands between CI and 30 minutes.
      - CI's wall time and each bench's CPU time in the README, from the run named there.
    * - R20
      - high

@@ -10,11 +10,11 @@ SYLNA is a current-mode notch channel for the 2.0 MHz low-IF baseband of a sub-G
  test_en ──► resonator closed as an oscillator (c2_test) ──► squarer ──► counter (clk32) ──► code[9:0], done
 ```
 
-The trimmed response at tt, from the notch bench of the CI run named under Results, is in `doc/plots/response_tt.png`, and the drawn core in `doc/plots/resonator_core.png`. The design is described in `doc/datasheet.md`, its review in `doc/design_review.rst` and the failures met while designing in `doc/failures/`.
+The trimmed response at the three corners, from the notch bench of the CI run named under Results, is in `doc/plots/response_corners.png`, and the drawn core in `doc/plots/resonator_core.png`. The datasheet lists the other plots with their runs. The design is described in `doc/datasheet.md`, its review in `doc/design_review.rst` and the failures met while designing in `doc/failures/`.
 
 ## Results
 
-Every figure below comes from one `bash .ci/run` on a clean clone of commit RUNCOMMIT, whose `signoff run signoff/sylna.toml` and `signoff run signoff/resonator.toml` left their tables in `build/signoff/*/spec/table.md`. The middle resonator's core is simulated from its Magic extraction, and every other cell from its schematic with junction areas and estimated wire loads (signoff's tables call such a row "on the schematic"). The model's figures are the model bench's, built from block simulations at the same corner. Where a row holds over several conditions, the worst value is given with the condition that made it.
+Every figure below comes from one `bash .ci/run` on a clean clone of commit 264e190, whose `signoff run signoff/sylna.toml` and `signoff run signoff/resonator.toml` left their tables in `build/signoff/*/spec/table.md`. The middle resonator's core is simulated from its Magic extraction, and every other cell from its schematic with junction areas and estimated wire loads (signoff's tables call such a row "on the schematic"). The model's figures are the model bench's, built from block simulations at the same corner. Where a row holds over several conditions, the worst value is given with the condition that made it.
 
 | row | limit | tt, 27 C, 1.8 V | worst | worst at | met |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Each bench run is one process on one thread (the channel bench starts its counte
 
 | bench | CPU of one run | runs in CI | CPU in all |
 |---|---|---|---|
-| notch | 72 s at tt, up to 170 s (a mismatch sample) | 12 at the corners, 1 at tt, 12 mismatch samples, and the int3_out_missing fault's | 2,825 s without the fault |
+| notch | 72 s at tt, up to 170 s (a mismatch sample) | 12 at the corners, 1 at tt, 12 mismatch samples | 2,825 s |
 | testmode | 122 s at tt, up to 308 s (a mismatch sample) | 3 at the corners, 12 mismatch samples, and the int1_sign fault's 3 | 2,755 s without the fault |
 | channel | 842 s at tt, 960 s at ss_cold, 926 s at ff_hot | 3 | 2,728 s |
 | ladder_mismatch | 300 s on average, 370 s at most | 12 | 3,601 s |
@@ -71,19 +71,19 @@ Each bench run is one process on one thread (the channel bench starts its counte
 | noise | 89 to 144 s | 3 | 358 s |
 | tempco | 81 to 140 s | 3 | 315 s |
 | supply | 109 s | 1 | 109 s |
-| flow (OpenROAD, 2 threads) | about 3 minutes | 1 | |
+| flow (OpenROAD, 2 threads) | 181 s of CPU and 136 s of wall time in a development run | 1 | |
 | logic, tia_stb, input_stb, startup | a few seconds each | 1, 3, 3, 6 | |
 
 The channel bench now trims on the test-mode core (bias, trim, ota_bias, the resonator with its test cells and the squarer, `netlist/test_core.spice`) with the counter in d_cosim, then makes one counted read of the whole channel at the chosen trim and fails if the two codes part by more than 2 counts, and then records the two tones on the whole channel. At tt its 842 s split into 68 s of trim reads, 99 s for the whole channel's counted read and 675 s for the two-tone record. In 6 us development transients at tt the whole channel took 11,231 time points with clk32 into the sampler and the counter, 5,005 with it into the counter only, 5,878 into the sampler only and 670 with the clock still, so the clock's edges and not the tones set the record's cost. The record keeps its sampler, its tones, its 15 us settling, its 10 us window and its reltol.
 
-The whole of `.ci/run` took 3,134 s (52 minutes) on 8 cores, with 20,250 s of user CPU. The sign-off of the channel's rows took 2,530 s of it and its three planted faults another 544 s after them, while the drawn core's configuration ran beside it. No run now takes more than 16 minutes of one core, so CI is no longer held by one long run but by the CPU of all of them together: about 20,000 s on 8 cores is 42 minutes at best. Between CI and its 30-minute aim stand the trim reads of every trimmed bench, which run on the whole channel so that a mismatch sample keeps its own devices from the trim to the measurement (67 of the 72 s of the notch run at tt, 164 of 170 s in its slowest mismatch sample), the ladder benches' 0.2 ns steps over their windows (5,685 s), and the model, flow and fault runs that joined CI in this run (about 2,500 s). None of these can be shortened without dropping a point, a sample or a window.
+The whole of `.ci/run` took 3,134 s (52 minutes) on 8 cores, with 20,250 s of user CPU. The sign-off of the channel's rows took 2,530 s of it and its three planted faults another 544 s after them, while the drawn core's configuration ran beside it. No run now takes more than 16 minutes of one core, so CI is no longer held by one long run but by the CPU of all of them together: about 20,000 s on 8 cores is 42 minutes at best. Between CI and its 30-minute aim stand the trim reads of every trimmed bench, which run on the whole channel so that a mismatch sample keeps its own devices from the trim to the measurement (67 of the 72 s of the notch run at tt, 164 of 170 s in its slowest mismatch sample), the ladder benches' 0.2 ns steps over their windows (5,685 s), and the model, flow and fault runs that joined CI in this run (about 2,500 s). None of these can be shortened without dropping a point, a sample or a window. A second clean-clone run (commit af506fb) aimed int3_out_missing at the THD row instead, whose bench has three runs. Its fault phase took 633 s against 544 s and the whole run 57 minutes, because the faults run side by side and one thd run (up to 483 s of one core there) outlasts the notch bench's twelve, so the fault stays on the notch bench.
 
 ## Running it
 
 The machine needs the SKY130 PDK under `PDK_ROOT`, xschem, ngspice 45 with its shared library, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Python 3 with numpy, scipy, matplotlib and pytest runs the measurement code and the model (served by PyPI as named, and by Debian for the system's python3). `.ci/run` installs what is missing.
 
 ```
-make sim     # builds the netlists, the counter and the core's GDS, runs the notch and channel benches at tt, writes doc/plots/response_tt.png
+make sim     # builds the netlists, the counter and the core's GDS, runs the notch and channel benches at tt, plots build/sim/response_tt.png
 make layout  # draws resonator_core with Magic into build/layout/ and writes doc/plots/resonator_core.png
 make model   # the model at the three corners and its mismatch population, figures in build/model/ and doc/plots/model_mismatch.png
 make test    # builds everything and runs the measurement code's tests (CI calls this)

@@ -36,4 +36,14 @@ Between 0.5 and about 0.532 MHz the code is 1023 or a real count depending on wh
 
 `flow/run.sh` (signoff bench `flow`) takes the counter through the stock OpenROAD flow on sky130hd, in `build/flow/`, and prints the worst setup and hold slack over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries and the violations left after detailed routing. The flow repairs at both corners (CORNERS = slow fast) with a hold margin of 0.2 ns. The SDC (`flow/counter.sdc`) sets the 31.25 ns clock with 0.25 ns of uncertainty and a 5 % early and late derate on every cell and wire delay. rst_n, code and done are timed against clk32 with 20 % of the period outside the block, which is an assumption about the tester's pins. test_en and clk_osc get an input delay so that every path from them is timed, and only their wires into the first synchroniser flops are false paths. The SDC stops with an error unless it finds exactly those two flops, so a new path from either pin can't hide. `flow/slack.tcl` times the final database with its extracted parasitics at each corner and fails on an unclocked input or an untimed endpoint.
 
-FLOWRESULTS
+## Results
+
+| figure | limit | value |
+|---|---|---|
+| bench failures | 0 | 0 |
+| unknown outputs after reset | 0 | 0 |
+| worst setup slack, slow library | >= 0 ns | 22.54 ns |
+| worst hold slack, fast library | >= 0 ns | 0.198 ns |
+| violations after detailed routing | 0 | 0 |
+
+These come from the `logic` and `flow` benches in the clean-clone CI run of commit 264e190. The flow placed 406 instances and took about 3 minutes on two threads. Without the derate the slow corner's setup slack reads 22.65 ns, so the derate is applied (a development run of the flow). With PERIODS set to 15, the planted fault `counter_periods`, the bench reports 108 failures (a development run on a patched copy).
