@@ -56,12 +56,12 @@ The model (`sylna/model/`, doc/model.md) trims itself through its own oscillator
 
 ### CPU time per bench
 
-Each bench run is one process on one thread (the channel bench starts its counted reads as child processes of its own). The times are the cpu_s figures of the same CI run, in which sixteen processes shared the 8 cores, so each is about 1.2 to 1.5 times what the same run takes on an idle core.
+Each bench run is one process on one thread (the channel bench starts its counted reads as child processes of its own). The times are the cpu_s figures of the same CI run, in which both configurations shared the 8 cores (a load average near 12). The model and channel runs took 1.1 to 1.35 times as long as in their development runs on a less loaded machine.
 
 | bench | CPU of one run | runs in CI | CPU in all |
 |---|---|---|---|
-| notch | 72 s at tt, up to 170 s (a mismatch sample) | 12 at the corners, 1 at tt, 12 mismatch samples | 2,825 s |
-| testmode | 122 s at tt, up to 308 s (a mismatch sample) | 3 at the corners, 12 mismatch samples, and the int1_sign fault's 3 | 2,755 s without the fault |
+| notch | 72 s at tt, up to 170 s (a mismatch sample) | 12 at the corners, 1 at tt, 12 mismatch samples, and the int3_out_missing fault's 12 | 2,825 s, and 1,067 s for the fault |
+| testmode | 122 s at tt, up to 308 s (a mismatch sample) | 3 at the corners, 12 mismatch samples, and the int1_sign fault's 3 | 2,755 s, and 479 s for the fault |
 | channel | 842 s at tt, 960 s at ss_cold, 926 s at ff_hot | 3 | 2,728 s |
 | ladder_mismatch | 300 s on average, 370 s at most | 12 | 3,601 s |
 | ladder_stb | 674 to 739 s | 3 | 2,084 s |
@@ -76,7 +76,7 @@ Each bench run is one process on one thread (the channel bench starts its counte
 
 The channel bench now trims on the test-mode core (bias, trim, ota_bias, the resonator with its test cells and the squarer, `netlist/test_core.spice`) with the counter in d_cosim, then makes one counted read of the whole channel at the chosen trim and fails if the two codes part by more than 2 counts, and then records the two tones on the whole channel. At tt its 842 s split into 68 s of trim reads, 99 s for the whole channel's counted read and 675 s for the two-tone record. In 6 us development transients at tt the whole channel took 11,231 time points with clk32 into the sampler and the counter, 5,005 with it into the counter only, 5,878 into the sampler only and 670 with the clock still, so the clock's edges and not the tones set the record's cost. The record keeps its sampler, its tones, its 15 us settling, its 10 us window and its reltol.
 
-The whole of `.ci/run` took 3,134 s (52 minutes) on 8 cores, with 20,250 s of user CPU. The sign-off of the channel's rows took 2,530 s of it and its three planted faults another 544 s after them, while the drawn core's configuration ran beside it. No run now takes more than 16 minutes of one core, so CI is no longer held by one long run but by the CPU of all of them together: about 20,000 s on 8 cores is 42 minutes at best. Between CI and its 30-minute aim stand the trim reads of every trimmed bench, which run on the whole channel so that a mismatch sample keeps its own devices from the trim to the measurement (67 of the 72 s of the notch run at tt, 164 of 170 s in its slowest mismatch sample), the ladder benches' 0.2 ns steps over their windows (5,685 s), and the model, flow and fault runs that joined CI in this run (about 2,500 s). None of these can be shortened without dropping a point, a sample or a window. A second clean-clone run (commit af506fb) aimed int3_out_missing at the THD row instead, whose bench has three runs. Its fault phase took 633 s against 544 s and the whole run 57 minutes, because the faults run side by side and one thd run (up to 483 s of one core there) outlasts the notch bench's twelve, so the fault stays on the notch bench.
+The whole of `.ci/run` took 3,134 s (52 minutes) on 8 cores, with 20,250 s of user CPU. The sign-off of the channel's rows took 2,530 s of it and its three planted faults another 544 s after them, while the drawn core's configuration ran beside it. No run now takes more than 16 minutes of one core, so CI is no longer held by one long run but by the CPU of all of them together: about 20,000 s on 8 cores is 42 minutes at best. Between CI and its 30-minute aim stand the trim reads of every trimmed bench, which run on the whole channel so that a mismatch sample keeps its own devices from the trim to the measurement (67 of the 72 s of the notch run at tt, 164 of 170 s in its slowest mismatch sample), the ladder benches' 0.2 ns steps over their windows (5,685 s), and the model, flow and int3_out_missing runs that joined CI in this run (about 1,750 s). None of these can be shortened without dropping a point, a sample or a window. A second clean-clone run (commit af506fb) aimed int3_out_missing at the THD row instead, whose bench has three runs. Its fault phase took 633 s against 544 s and the whole run 57 minutes, because the faults run side by side and one thd run (up to 483 s of one core there) outlasts the notch bench's twelve, so the fault stays on the notch bench.
 
 ## Running it
 
