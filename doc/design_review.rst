@@ -215,7 +215,7 @@ These came out of the corners once the drawn core was in the channel. ``build/si
 Review of the drawn channel
 ---------------------------
 
-The channel with its drawn core (commit 5fe6343) was run again from a clean clone and read against the revised plan. Each case below gives what is built for it in this design and the test or run that covers it. Cases whose fix belongs to the OTA's headroom and noise work say so plainly and name the pending rows that hold them open.
+The revised plan's cases on the channel with its drawn core were taken in here. Each case below gives what is built for it in this design and the test or run that covers it, with figures from the clean-clone CI run of commit 264e190 unless a line names another run. Cases whose fix belongs to the OTA's headroom and noise work say so plainly and name the pending rows that hold them open.
 
 .. list-table::
    :header-rows: 1
@@ -244,7 +244,7 @@ The channel with its drawn core (commit 5fe6343) was run again from a clean clon
    * - R22
      - medium
      - The plan still described a tanh limiter, which would settle at 52 to 106 mV at 85 C and swing each DIF2 fold side past a 3.3 uA bias.
-     - The amplitude loop in ``c2_test`` is what is built, and the datasheet describes it. DIF2 keeps its 5.25 uA fold sides in this design. The fold side's peak is not printed yet.
+     - The amplitude loop in ``c2_test`` is what is built, and the datasheet describes it. DIF2 keeps its 5.25 uA fold sides in this design.
      - ``testmode`` at every corner prints amp_final_mv. DIF2's fold-side peak beside it is not printed yet.
    * - R23
      - high
