@@ -46,4 +46,4 @@ Between 0.5 and about 0.532 MHz the code is 1023 or a real count depending on wh
 | worst hold slack, fast library | >= 0 ns | 0.198 ns |
 | violations after detailed routing | 0 | 0 |
 
-These come from the `logic` and `flow` benches in the clean-clone CI run of commit 264e190. The flow placed 406 instances and took about 3 minutes on two threads. Without the derate the slow corner's setup slack reads 22.65 ns, so the derate is applied (a development run of the flow). With PERIODS set to 15, the planted fault `counter_periods`, the bench reports 108 failures (a development run on a patched copy).
+These come from the `logic` and `flow` benches in the clean-clone CI run of commit 264e190. In a development run the flow placed 406 instances and took 136 s of wall time on two threads. Without the derate the slow corner's setup slack reads 22.65 ns, so the derate is applied (a development run of the flow). With PERIODS set to 15, the planted fault `counter_periods`, the bench reports 108 failures (a development run on a patched copy).
