@@ -13,10 +13,10 @@ vt3 trim3 0 0
 
 xbias vdd 0 vcm itrim isq iptat bias
 xtrim vdd 0 trim0 trim1 trim2 trim3 0 itrim itail t_in t_tia trim
-xlines vdd 0 0 run itail vbp vbn_s vbp_s vbpc vbnc ota_bias
+xlines vdd 0 vcm 0 run itail vbp vbn_s vbp_s vbpc vbpf vbnc ota_bias
 
 * one OTA with a +1 and a -1 copy, inputs and outputs held at vcm
-xota vdd 0 vcm vcm itail vbp vbpc vbnc gn1 gn2 gp1 gp2 ota
+xota vdd 0 vcm vcm itail vbp vbpc vbpf vbnc gn1 gn2 gp1 gp2 ota
 xplus vdd 0 oplus gp2 gn1 vbpc vbnc ota_output
 xminus vdd 0 ominus gp1 gn2 vbpc vbnc ota_output
 eplus oplus 0 vcm 0 1
@@ -48,7 +48,7 @@ foreach code $low $high
   echo "vcm_code{$code}_v = $&vcm_v"
   echo "itail_code{$code}_ua = $&tail_ua"
 
-  * margin of every device, and of the bias-line sources that feed the diodes
+  * margin of every device, and of the bias-line devices
   let worst = 1e4
   foreach instance xota xplus xminus xlines
     set pdevices = ( xm1 xm2 )
@@ -60,8 +60,8 @@ foreach code $low $high
     end
     strcmp same $instance xlines
     if $same = 0
-      set pdevices = ( xm5 )
-      set ndevices = ( xm2 xm13 )
+      set pdevices = ( xm3 xm4 xm5 xm21 xm22 xm24 )
+      set ndevices = ( xm2 xm6 xm13 xm14 xm20 xm23 xmv1 xmv2 )
     end
     foreach model pfet nfet
       strcmp same $model pfet

@@ -3,8 +3,8 @@ vdd vdd 0 {vdd}
 itail vdd itail 10.5u
 vcm vcm 0 1.05
 vin inp 0 1.05 ac 1
-xlines vdd 0 0 run itail vbp vbn_s vbp_s vbpc vbnc ota_bias
-xota vdd 0 inp vcm itail vbp vbpc vbnc gn1 gn2 gp1 gp2 ota
+xlines vdd 0 vcm 0 run itail vbp vbn_s vbp_s vbpc vbpf vbnc ota_bias
+xota vdd 0 inp vcm itail vbp vbpc vbpf vbnc gn1 gn2 gp1 gp2 ota
 xplus vdd 0 oplus gp2 gn1 vbpc vbnc ota_output
 
 * the output current through vsense, read as a noiseless 1 V/A voltage

@@ -297,10 +297,10 @@ row_cell ota_core {
     {tail         {tail vbn vss vss}}
     {p_cascode    {gp1 vbpc y1 vdd}}
     {p_source     {y1 gp1 vdd vdd}}
-    {fold_cascode {gn1 vbpc f1 vdd}}
+    {fold_cascode {gn1 vbpf f1 vdd}}
     {tail_source  {f1 vbp sp1 vdd}}
     {tail_source  {f2 vbp sp2 vdd}}
-    {fold_cascode {gn2 vbpc f2 vdd}}
+    {fold_cascode {gn2 vbpf f2 vdd}}
     {p_source     {y2 gp2 vdd vdd}}
     {p_cascode    {gp2 vbpc y2 vdd}}
     {n_cascode    {gp1 vbnc x1 vss}}
@@ -317,7 +317,7 @@ row_cell ota_core {
     {mirror_degeneration {vss e4 vss}}
     {degeneration {vdd sp1 vss}}
     {degeneration {vdd sp2 vss}}
-} {vdd vss inp inn vbn vbp vbpc vbnc gn1 gn2 gp1 gp2}
+} {vdd vss inp inn vbn vbp vbpc vbpf vbnc gn1 gn2 gp1 gp2}
 
 row_cell ota_output {
     {p_source  {s1 gp vdd vdd}}
@@ -328,14 +328,14 @@ row_cell ota_output {
 } {vdd vss out gp gn vbpc vbnc} {out}
 
 row_cell ota_output_gated {
-    {p_switch  {gps en vdd vdd}}
-    {p_source  {s1 gps vdd vdd}}
-    {p_cascode {out vbpc s1 vdd}}
-    {n_cascode {out vbnc s2 vss}}
-    {n_mirror  {s2 gns s3 vss}}
-    {n_switch  {gp en gps vss}}
-    {n_switch  {gn en gns vss}}
-    {n_switch  {gns enb vss vss}}
+    {p_switch  {gc en vdd vdd}}
+    {p_source  {s1 gp vdd vdd}}
+    {p_cascode {out gc s1 vdd}}
+    {n_cascode {out nc s2 vss}}
+    {n_mirror  {s2 gn s3 vss}}
+    {n_switch  {gc en vbpc vss}}
+    {p_switch  {nc enb vbnc vdd}}
+    {n_switch  {nc enb vss vss}}
     {mirror_degeneration {vss s3 vss}}
 } {vdd vss out gp gn vbpc vbnc en enb} {out}
 
@@ -357,7 +357,7 @@ set row_above {
     {xint2_i3 ota_output       {vdd vdd vss vss out i3 gp int2_gp2 gn int2_gn1 vbpc vbpc vbnc vbnc}}
     {xint2_a3 ota_output       {vdd vdd vss vss out a3 gp int2_gp2 gn int2_gn1 vbpc vbpc vbnc vbnc}}
     {xint2_c2 ota_output_gated {vdd vdd vss vss out c2 gp int2_gp2 gn int2_gn1 vbpc vbpc vbnc vbnc en test_en enb run}}
-    {xint2    ota_core         {vdd vdd vss vss inp i2 inn vcm vbn vbn vbp vbp vbpc vbpc vbnc vbnc gn1 int2_gn1 gn2 int2_gn2 gp1 int2_gp1 gp2 int2_gp2}}
+    {xint2    ota_core         {vdd vdd vss vss inp i2 inn vcm vbn vbn vbp vbp vbpc vbpc vbpf vbpf vbnc vbnc gn1 int2_gn1 gn2 int2_gn2 gp1 int2_gp1 gp2 int2_gp2}}
 }
 set row_below {
     {xdif2_i1 ota_output       {vdd vdd vss vss out i1 gp dif2_gp1 gn dif2_gn2 vbpc vbpc vbnc vbnc}}
@@ -367,13 +367,13 @@ set row_below {
     {xdif2_c2 ota_output_gated {vdd vdd vss vss out c2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en run enb test_en}}
     {xdif2_i2 ota_output_gated {vdd vdd vss vss out i2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en test_en enb run}}
     {xdif2_a2 ota_output_gated {vdd vdd vss vss out a2 gp dif2_gp2 gn dif2_gn1 vbpc vbpc vbnc vbnc en run enb test_en}}
-    {xdif2    ota_core         {vdd vdd vss vss inp a2 inn c2 vbn vbn vbp vbp vbpc vbpc vbnc vbnc gn1 dif2_gn1 gn2 dif2_gn2 gp1 dif2_gp1 gp2 dif2_gp2}}
+    {xdif2    ota_core         {vdd vdd vss vss inp a2 inn c2 vbn vbn vbp vbp vbpc vbpc vbpf vbpf vbnc vbnc gn1 dif2_gn1 gn2 dif2_gn2 gp1 dif2_gp1 gp2 dif2_gp2}}
 }
-set ports {vdd vss i2 a2 c2 i1 a1 i3 a3 vcm vbn vbp vbpc vbnc run test_en}
+set ports {vdd vss i2 a2 c2 i1 a1 i3 a3 vcm vbn vbp vbpc vbpf vbnc run test_en}
 
 # Signal tracks alternate with supply and bias tracks, which shield them.
 set track_order {
-    vdd c2 vss a2 vbn i2 vbp vbpc vbnc vcm run
+    vdd c2 vss a2 vbn i2 vbp vbpc vbpf vbnc vcm run
     int2_gn1 int2_gn2 int2_gp1 int2_gp2 test_en dif2_gn1 dif2_gn2 dif2_gp1 dif2_gp2
 }
 set channel_pitch 0.8

@@ -7,8 +7,8 @@
 .subckt test_core vdd vss test_en trim0 trim1 trim2 trim3 clk_osc c2probe
 xbias vdd vss vcm itrim isq iptat bias
 xtrim vdd vss trim0 trim1 trim2 trim3 test_en itrim t_ota t_in t_tia trim
-xotabias vdd vss test_en run t_ota vbp vbn_s vbp_s vbpc vbnc ota_bias
-xresonator vdd vss i2 a2 c2probe i1 a1 i3 a3 vcm t_ota vbp vbpc vbnc run test_en iptat resonator
+xotabias vdd vss vcm test_en run t_ota vbp vbn_s vbp_s vbpc vbpf vbnc ota_bias
+xresonator vdd vss i2 a2 c2probe i1 a1 i3 a3 vcm t_ota vbp vbpc vbpf vbnc run test_en iptat resonator
 xsquarer vdd vss c2probe vcmq test_en isq clk_osc squarer
 
 * squarer VCM filter, as in the channel

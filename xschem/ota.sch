@@ -13,6 +13,7 @@ C {ipin.sym} -300 -210 0 0 {name=p4 lab=inn}
 C {ipin.sym} -300 -180 0 0 {name=p5 lab=vbn}
 C {ipin.sym} -300 -150 0 0 {name=p6 lab=vbp}
 C {ipin.sym} -300 -120 0 0 {name=p7 lab=vbpc}
+C {ipin.sym} -300 -105 0 0 {name=p13 lab=vbpf}
 C {ipin.sym} -300 -90 0 0 {name=p8 lab=vbnc}
 C {opin.sym} -300 -60 0 0 {name=p9 lab=gn1}
 C {opin.sym} -300 -30 0 0 {name=p10 lab=gn2}
@@ -63,13 +64,13 @@ T {two bias units, 21 uA tail, 0.14 V overdrive under the pair} 240 130 0 0 0.18
 T {fold cascodes} 740 -330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -260 0 0 {name=M6 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -290 0 1 {name=l27 lab=f1}
-C {lab_pin.sym} 780 -260 0 0 {name=l28 lab=vbpc}
+C {lab_pin.sym} 780 -260 0 0 {name=l28 lab=vbpf}
 C {lab_pin.sym} 820 -230 0 1 {name=l29 lab=gn1}
 C {lab_pin.sym} 820 -260 0 1 {name=l30 lab=vdd}
-T {short L holds the fold pole near 1 GHz} 840 -250 0 0 0.18 0.18 {}
+T {short L holds the fold pole near 1 GHz. Their gates take vbpf, a line of their own, because their drains sit at the fold diode's gate and not at vcm.} 840 -250 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -260 0 0 {name=M7 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -290 0 1 {name=l31 lab=f2}
-C {lab_pin.sym} 1180 -260 0 0 {name=l32 lab=vbpc}
+C {lab_pin.sym} 1180 -260 0 0 {name=l32 lab=vbpf}
 C {lab_pin.sym} 1220 -230 0 1 {name=l33 lab=gn2}
 C {lab_pin.sym} 1220 -260 0 1 {name=l34 lab=vdd}
 

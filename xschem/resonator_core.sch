@@ -19,6 +19,7 @@ C {ipin.sym} -300 -130 0 0 {name=p10 lab=vcm}
 C {ipin.sym} -300 -100 0 0 {name=p11 lab=vbn}
 C {ipin.sym} -300 -70 0 0 {name=p12 lab=vbp}
 C {ipin.sym} -300 -40 0 0 {name=p13 lab=vbpc}
+C {ipin.sym} -300 -25 0 0 {name=p17 lab=vbpf}
 C {ipin.sym} -300 -10 0 0 {name=p14 lab=vbnc}
 C {ipin.sym} -300 20 0 0 {name=p15 lab=run}
 C {ipin.sym} -300 50 0 0 {name=p16 lab=test_en}
@@ -32,11 +33,12 @@ C {lab_pin.sym} 100 -310 0 0 {name=l4 lab=vcm}
 C {lab_pin.sym} 100 -290 0 0 {name=l5 lab=vbn}
 C {lab_pin.sym} 100 -270 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 100 -250 0 0 {name=l7 lab=vbpc}
-C {lab_pin.sym} 100 -230 0 0 {name=l8 lab=vbnc}
-C {lab_pin.sym} 100 -210 0 0 {name=l9 lab=int2_gn1}
-C {lab_pin.sym} 100 -190 0 0 {name=l10 lab=int2_gn2}
-C {lab_pin.sym} 100 -170 0 0 {name=l11 lab=int2_gp1}
-C {lab_pin.sym} 100 -150 0 0 {name=l12 lab=int2_gp2}
+C {lab_pin.sym} 100 -230 0 0 {name=l901 lab=vbpf}
+C {lab_pin.sym} 100 -210 0 0 {name=l8 lab=vbnc}
+C {lab_pin.sym} 100 -190 0 0 {name=l9 lab=int2_gn1}
+C {lab_pin.sym} 100 -170 0 0 {name=l10 lab=int2_gn2}
+C {lab_pin.sym} 100 -150 0 0 {name=l11 lab=int2_gp1}
+C {lab_pin.sym} 100 -130 0 0 {name=l12 lab=int2_gp2}
 T {unit gm, the lossless integrator of i2} 270 -250 0 0 0.18 0.18 {}
 
 T {unit copies, one per signal-flow branch, so each coefficient is 1} 270 -20 0 0 0.18 0.18 {}
@@ -97,11 +99,12 @@ C {lab_pin.sym} 700 -310 0 0 {name=l53 lab=c2}
 C {lab_pin.sym} 700 -290 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 700 -270 0 0 {name=l55 lab=vbp}
 C {lab_pin.sym} 700 -250 0 0 {name=l56 lab=vbpc}
-C {lab_pin.sym} 700 -230 0 0 {name=l57 lab=vbnc}
-C {lab_pin.sym} 700 -210 0 0 {name=l58 lab=dif2_gn1}
-C {lab_pin.sym} 700 -190 0 0 {name=l59 lab=dif2_gn2}
-C {lab_pin.sym} 700 -170 0 0 {name=l60 lab=dif2_gp1}
-C {lab_pin.sym} 700 -150 0 0 {name=l61 lab=dif2_gp2}
+C {lab_pin.sym} 700 -230 0 0 {name=l950 lab=vbpf}
+C {lab_pin.sym} 700 -210 0 0 {name=l57 lab=vbnc}
+C {lab_pin.sym} 700 -190 0 0 {name=l58 lab=dif2_gn1}
+C {lab_pin.sym} 700 -170 0 0 {name=l59 lab=dif2_gn2}
+C {lab_pin.sym} 700 -150 0 0 {name=l60 lab=dif2_gp1}
+C {lab_pin.sym} 700 -130 0 0 {name=l61 lab=dif2_gp2}
 T {unit gm, the lossless integrator of c2 - A2} 870 -250 0 0 0.18 0.18 {}
 
 C {ota_output_gated.sym} 800 50 0 0 {name=xdif2_c2}

@@ -72,7 +72,7 @@ CORE_DRIVES = {
 
 
 def core_lines(name, driven):
-    lines = [f"xcore_{name} vdd 0 " + " ".join(f"{name}_{port}" for port in CORE_PORTS) + " vcmx vbn vbp vbpc vbnc run test_en resonator_core"]
+    lines = [f"xcore_{name} vdd 0 " + " ".join(f"{name}_{port}" for port in CORE_PORTS) + " vcmx vbn vbp vbpc vbpf vbnc run test_en resonator_core"]
     for port in CORE_PORTS:
         source = " ac 1" if port == driven else ""
         lines.append(f"v{name}_{port} {name}_{port} vcmx dc 0{source}")
@@ -101,7 +101,7 @@ def deck_lines(header, cells):
         "viref iref iref_in dc 0",
         "xtrim vdd 0 trim0 trim1 trim2 trim3 test_en iref_in t_ota t_in t_tia trim",
         "vtail t_ota vbn dc 0",
-        "xotabias vdd 0 test_en run vbn vbp vbn_s vbp_s vbpc vbnc ota_bias",
+        "xotabias vdd 0 vcm test_en run vbn vbp vbn_s vbp_s vbpc vbpf vbnc ota_bias",
         "",
         "* testbench copy of VCM for the terminations, so they do not load the bias cell",
         "evcm vcmx 0 vcm 0 1",
@@ -110,7 +110,7 @@ def deck_lines(header, cells):
     # one OTA per role, driven at its positive input, each copy into a 0 V ammeter at VCM
     for role, outputs in ROLES.items():
         lines += ["", f"* {role}"]
-        lines.append(f"x{role} vdd 0 {role}_p {role}_n vbn vbp vbpc vbnc {role}_gn1 {role}_gn2 {role}_gp1 {role}_gp2 ota")
+        lines.append(f"x{role} vdd 0 {role}_p {role}_n vbn vbp vbpc vbpf vbnc {role}_gn1 {role}_gn2 {role}_gp1 {role}_gp2 ota")
         lines.append(f"v{role}_p {role}_p vcmx dc 0 ac 1")
         lines.append(f"v{role}_n {role}_n vcmx dc 0")
         for index, (sign, gate) in enumerate(outputs):
@@ -127,7 +127,7 @@ def deck_lines(header, cells):
     lines += [
         "",
         "* an OTA driven at its negative input",
-        "xinn vdd 0 inn_p inn_n vbn vbp vbpc vbnc inn_gn1 inn_gn2 inn_gp1 inn_gp2 ota",
+        "xinn vdd 0 inn_p inn_n vbn vbp vbpc vbpf vbnc inn_gn1 inn_gn2 inn_gp1 inn_gp2 ota",
         "vinn_p inn_p vcmx dc 0",
         "vinn_n inn_n vcmx dc 0 ac 1",
         copy_line("inn_o0", "inn_o0", -1, None, "inn"),
@@ -136,7 +136,7 @@ def deck_lines(header, cells):
 
     # output admittance of each kind of copy
     lines += ["", "* copies driven at their outputs"]
-    lines.append("xload vdd 0 vcmx vcmx vbn vbp vbpc vbnc load_gn1 load_gn2 load_gp1 load_gp2 ota")
+    lines.append("xload vdd 0 vcmx vcmx vbn vbp vbpc vbpf vbnc load_gn1 load_gn2 load_gp1 load_gp2 ota")
     for kind, (sign, gate) in LOAD_COPIES.items():
         lines.append(copy_line(f"load_{kind}", f"load_{kind}", sign, gate, "load"))
         lines.append(f"vload_{kind} load_{kind} vcmx dc 0 ac 1")

@@ -48,6 +48,39 @@ A third development run halved the fold sources' degeneration (10 to 5 kOhm in `
 
 At 1.98 V the fold sources come back into saturation and both frequencies rise 7 %, so the fold sources cost about that much at ss and 85 C today. At 1.62 V the output cascodes do not move, and the frequencies rise only 2 %. Half the degeneration also lets more of the fold sources' noise through, and `input_noise` is already open. The OTA sits inside the drawn core, so the change needs the layout redrawn. Neither the noise nor the layout was done, so it is not kept. Putting the same 5 kOhm together with M4 at W=2.4 brought the output cascodes at 1.62 V up to -77 mV, but it put the fold sources back to -81 mV at 1.98 V.
 
-## What it needs
+## Fix
 
-vbpc should follow vcm plus the cascode's own vdsat, not vdd, and ss, 85 C and 1.62 V at code 14 needs about 100 mV more room in the copy stack than it has. That means less degeneration drop or wider sources and cascodes in the OTA (which changes the drawn core), or a trim centre that leaves the ss_cold part at a lower code. The third attempt shows that 5 kOhm of degeneration would cover the 1.98 V end. The 1.62 V end also needs a vbpc that follows vcm. None of this is built yet. oscillation_frequency in signoff/resonator.toml stays in signoff/pending.
+The output cascodes and the fold cascodes now have lines of their own in `ota_bias`.
+
+- vbpc, for the output cascodes and the cascodes of the PMOS mirror diodes, is referred to vcm. An NMOS follower on vcm and a Vgs multiplier (RVA over RVB) carrying the same current put node bo 0.23 V above vcm at tt, and a PMOS diode at the output cascode's current density hangs from bo. The output cascodes' sources therefore sit at bo whatever the supply, and the PMOS copies take the rest of the supply.
+- vbpf, for the fold cascodes, is the old long PMOS diode (W=2 L=1.5) at half a unit under 30 kOhm, so it drops what a fold source and its 10 kOhm drop. The fold sources keep a fixed share of the supply.
+- The vbp diode, its sink and the vbnc generator are unchanged.
+
+`ota_dc` on the schematic at the trimmed codes now reads these least margins over the OTA and its two copies (the tail, pair, fold, mirror and copy devices), in mV:
+
+| point | code | least OTA margin | device | output cascode | fold source | fold cascode |
+|---|---|---|---|---|---|---|
+| ss_cold, -40 C, 1.62 V | 14 | 63 | tail | 133 | 114 | 239 |
+| ss_cold, -40 C, 1.98 V | 14 | 60 | tail | 159 | 130 | 387 |
+| ss_cold, 85 C, 1.62 V | 14 | -49 | tail | 48 | 136 | 56 |
+| ss_cold, 85 C, 1.98 V | 14 | -52 | tail | 98 | 95 | 26 |
+| ff_hot, 85 C, 1.62 V | 0 | 69 | output cascode | 69 | 328 | 262 |
+| tt | 6 | 111 | tail | 117 | 204 | 269 |
+
+The runs are `signoff sim signoff/sylna.toml ota_dc --corner C --at temp=T --at vdd=V --at low=CODE --at high=CODE --schematic`. The output cascode at ff_hot, 85 C and 1.62 V went from -20 to 69 mV, which closes that crossing (doc/crossings.md). The tail at ss and 85 C is not mended, because vcm stays near 1.15 V while the pair's Vgs at a 31 uA tail reaches 0.99 V. At 1.62 V there is no room to raise vcm: the tail (0.21 V of vdsat), the pair (0.99 V of Vgs) and the two PMOS devices of a copy (0.32 V) need 1.67 V with 50 mV on each.
+
+With the gated copies switched on their cascodes (gated_copy_gate_pass.md) the extracted channel at ss_cold reads, after the trim at 27 C and 1.8 V (code 13), a notch of 2.165, 2.259, 1.820 and 1.915 MHz at -40 C and 1.62 V, -40 C and 1.98 V, 85 C and 1.62 V, 85 C and 1.98 V (`signoff sim signoff/sylna.toml notch --corner ss_cold --samples 0 -j 4`), before the section capacitors were predistorted.
+
+## Attempts of the second pass
+
+We first built the lines as the plan describes them for the degenerated cell, and measured them on the present one. Every run is on the schematic cells unless marked extracted.
+
+| attempt | what changed in ota_bias | result |
+|---|---|---|
+| 1 | vbp from a servo that drives the fold-source replica to a pair replica's current plus half a unit; vbpf from a replica of the fold diode (two fold mirrors and half the degeneration at one unit) lifted by a Vgs multiplier a quarter of a Vgs, through a second servo; vbnc from a cascode replica times 1.4; vbpc referred to vcm as kept | The fold current held half a unit at 1.62 V (5.2 uA at ss_cold, -40 C, against 2.4 uA), but at ss, 85 C and 1.62 V the fold sources sat 130 mV into triode. The extracted notch at ss_cold read 2.224, 2.317, 1.616 and 1.869 MHz at the four ends, and the drawn core in test mode 2.123, 2.229, 1.483 and 1.800 MHz. |
+| 2 | as 1, with the fold-line lift cut to a seventh of a Vgs | The fold sources at ss, 85 C and 1.62 V rose to -55 mV and the fold cascodes at ff_hot fell to -11 mV. The extracted notch at ss_cold read 2.224, 2.317, 1.611 and 1.869 MHz, so the supply and temperature spread stayed. |
+| 3 | the lines kept above | see Fix |
+
+In attempts 1 and 2 the fold sources' drain followed the fold diode, so their share of the supply grew with vdd. A fold source's finite output resistance shunts the fold node, and with the ideal tail current held fixed the extracted notch at ss_cold, -40 C still moved 1.9 % from 1.62 to 1.98 V from this alone (trim_sweep at code 13 with the trim output replaced by 11.11 uA). A line referred to the fold diode becomes necessary once the NMOS mirrors carry 0.2 V of degeneration, because the fold diode's gate then rises into the fold cascode. With today's 16 mV of degeneration the fold diode sits low enough that the vdd-referred line serves.
+
+The rest of the notch's supply dependence is in the bias current. Between 1.62 and 1.98 V at ss_cold and -40 C, I_ref into the trim rises 3.9 % (6.231 to 6.473 uA) and the trimmed tail current 6.0 % (11.11 to 11.78 uA), from channel-length modulation in the beta multiplier's and the trim's PMOS mirrors. Before this change the fold sources left saturation at 1.98 V and took away about as much gm, so the notch happened to stay within 0.7 %.
