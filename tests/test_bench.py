@@ -109,6 +109,9 @@ def test_trim_and_notch(tmp_path, f6, temp, vdd, tempco, supply_coeff):
     # measured at the corner
     f0 = notch_frequency(f6, trim, temp, vdd, tempco, supply_coeff)
     assert figures["f_notch_mhz"] == pytest.approx(f0 / 1e6, rel=1e-4)
+    assert figures["null_count"] == 1
+    assert figures["null1_mhz"] == pytest.approx(f0 / 1e6, rel=2e-5)
+    assert figures["null1_db"] > 60
     reference = notch_db(f0, 0.1e6)
     assert figures["atten_2m_db"] == pytest.approx(reference - notch_db(f0, 2e6), abs=0.05)
     assert figures["dev_0m5_db"] == pytest.approx(notch_db(f0, 0.5e6) - reference, abs=0.01)
