@@ -24,8 +24,8 @@ xdif1_a2 vdd vss a2 dif1_gp2 dif1_gn1 vbpc vbnc ota_output
 
 * ladder capacitors, scaled to the OTA gm of 63 uS and its parasitic load
 * C = 2 fF/um2 * (W + 0.15)^2 on the kit's model
-xcc1 i1 vss sky130_fd_pr__cap_mim_m3_1 W=78.81 L=78.81 MF=1 m=1
-xcl1 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.51 L=30.51 MF=1 m=1
+xcc1 i1 vss sky130_fd_pr__cap_mim_m3_1 W=80.04 L=80.04 MF=1 m=1
+xcl1 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.89 L=30.89 MF=1 m=1
 
 * A-node damper
 * 16 kOhm and 66 fF damp the A-node loops near their ringing frequency
@@ -58,8 +58,8 @@ xdif3_a2 vdd vss a2 dif3_gp1 dif3_gn2 vbpc vbnc ota_output
 xdif3_out vdd vss out dif3_gp2 dif3_gn1 vbpc vbnc ota_output
 
 * ladder capacitors
-xcc3 i3 vss sky130_fd_pr__cap_mim_m3_1 W=78.81 L=78.81 MF=1 m=1
-xcl3 c3 vss sky130_fd_pr__cap_mim_m3_1 W=30.51 L=30.51 MF=1 m=1
+xcc3 i3 vss sky130_fd_pr__cap_mim_m3_1 W=80.02 L=80.02 MF=1 m=1
+xcl3 c3 vss sky130_fd_pr__cap_mim_m3_1 W=30.88 L=30.88 MF=1 m=1
 
 * A-node damper
 xrd3 a3 ad3 vss sky130_fd_pr__res_high_po W=0.35 L=17.2 mult=1 m=1

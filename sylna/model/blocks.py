@@ -32,8 +32,11 @@ LOAD_COPIES = {
     "gated_test": (+1, "test_en"),
 }
 
-# capacitor geometries of the ladder, the core's unit and the dampers (um)
-MIM_SIZES = {"c_c": 78.81, "c_l": 30.51, "core_unit": 11.99, "damper": 5.6}
+# capacitor geometries of the core's unit and the dampers (um); the end
+# sections' own sizes are read from their netlist
+MIM_SIZES = {"core_unit": 11.99, "damper": 5.6}
+SECTIONS = ROOT / "netlist" / "section.spice"
+SECTION_NODES = ("i1", "c1", "i3", "c3")
 DAMPER_LENGTH = 17.2
 
 AC_START = 100e3
@@ -79,7 +82,7 @@ def core_lines(name, driven):
     return lines
 
 
-def deck_lines(header, cells):
+def deck_lines(header, cells, sizes=None):
     lines = [
         "SYLNA model block simulations",
         f".include {Path(header).resolve()}",
@@ -143,7 +146,7 @@ def deck_lines(header, cells):
 
     # capacitors and dampers
     lines += ["", "* one capacitor of each size, and the A-node damper"]
-    for name, size in MIM_SIZES.items():
+    for name, size in (capacitor_sizes() if sizes is None else sizes).items():
         lines.append(f"vmim_{name} mim_{name} 0 dc 0 ac 1")
         lines.append(f"xmim_{name} mim_{name} 0 sky130_fd_pr__cap_mim_m3_1 W={size} L={size} MF=1 m=1")
     lines += [
@@ -198,7 +201,8 @@ class BlockBench:
     def __init__(self, header, cells, folder):
         self.folder = Path(folder)
         deck = self.folder / "model_blocks.sp"
-        deck.write_text("\n".join(deck_lines(header, cells)) + "\n")
+        self.sizes = capacitor_sizes()
+        deck.write_text("\n".join(deck_lines(header, cells, self.sizes)) + "\n")
         self.session = Session()
         self.session.load(deck.read_text().splitlines())
 
@@ -268,7 +272,7 @@ class BlockBench:
         }
         inn = -_branch(self.session, "vinn_n")
         loads = {kind: -_branch(self.session, f"vload_{kind}") for kind in LOAD_COPIES}
-        mims = {name: -_branch(self.session, f"vmim_{name}") for name in MIM_SIZES}
+        mims = {name: -_branch(self.session, f"vmim_{name}") for name in self.sizes}
         damper = -_branch(self.session, "vdamper")
         c2_load = -_branch(self.session, "vc2")
         for name, values in [("c2 load", c2_load), ("damper", damper)] + list(mims.items()):
@@ -276,7 +280,7 @@ class BlockBench:
                 raise BlockError(f"{name} admittance is not finite")
         return {
             "freq": freq, "tail": tail, "iref": iref, "vcm": vcm, "roles": roles, "inn": inn,
-            "loads": loads, "mims": mims, "damper": damper, "c2_load": c2_load, "noise": noise,
+            "loads": loads, "mims": mims, "mim_sizes": dict(self.sizes), "damper": damper, "c2_load": c2_load, "noise": noise,
             "core": core, "periphery": periphery,
         }
 
@@ -382,12 +386,29 @@ def copy_counts(paths, table):
     }
 
 
-def section_capacitors(path):
+def section_capacitors(path=SECTIONS):
     """Ladder capacitor sizes of the end sections as {node: width}."""
     sizes = {}
     for line in Path(path).read_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower().startswith("xc") and "cap_mim_m3_1" in line:
-            width = [float(field.split("=")[1]) for field in fields if field.startswith("W=")][0]
-            sizes[fields[1]] = width
+            widths = [float(field.split("=")[1]) for field in fields if field.startswith("W=")]
+            lengths = [float(field.split("=")[1]) for field in fields if field.startswith("L=")]
+            if not widths or lengths != widths:
+                raise BlockError(f"{path}: ladder capacitor is not a square of known width: {line}")
+            if fields[1] in sizes:
+                raise BlockError(f"{path}: node {fields[1]} has two ladder capacitors")
+            sizes[fields[1]] = widths[0]
+    missing = [node for node in SECTION_NODES if node not in sizes]
+    if missing:
+        raise BlockError(f"{path}: no ladder capacitor on {', '.join(missing)}")
+    return sizes
+
+
+def capacitor_sizes(sections=SECTIONS):
+    """Every MIM size the block bench simulates, the sections' own by node."""
+    sizes = dict(MIM_SIZES)
+    for node, width in section_capacitors(sections).items():
+        if node in SECTION_NODES:
+            sizes[f"section_{node}"] = width
     return sizes

@@ -169,7 +169,7 @@ def build(measured, core, sections, temp, vdd, trim, mode, counts=None):
     freq = measured["freq"]
     units, wiring = core
     unit = blocks.capacitance(freq, measured["mims"]["core_unit"])
-    by_width = {blocks.MIM_SIZES[name]: blocks.capacitance(freq, values) for name, values in measured["mims"].items()}
+    by_width = {measured["mim_sizes"][name]: blocks.capacitance(freq, values) for name, values in measured["mims"].items()}
 
     node_capacitance = {node: 0.0 for node in NODES}
     for node, width in sections.items():
