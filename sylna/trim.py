@@ -1,6 +1,8 @@
 """One-point trim search through the test-mode code."""
 
+import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -188,3 +190,204 @@ class TrimSearch:
 
         best = choose(reads, self.target)
         return TrimResult(trim=best, code=reads[best], reads=dict(reads))
+
+
+# Trim range from the reads. A read is (trim, code) of one part at the trim
+# conditions, and code is proportional to 1/f, so f ~ (offset + trim)^n gives
+# code_a / code_b = ((offset + trim_b) / (offset + trim_a))^n.
+SPARE_CODES = 2
+MAX_STEP_PCT = 9.0
+OFFSET_CHOICES = tuple(0.5 * half for half in range(0, 21))
+
+
+def _check_offset(offset):
+    offset = finite_number("offset", offset)
+    if offset < 0:
+        raise MeasurementError(f"trim offset {offset} is negative")
+    return offset
+
+
+def exponent(read_a, read_b, offset=TRIM_OFFSET):
+    """n of f ~ (offset + trim)^n between two reads of one part."""
+    (trim_a, code_a), (trim_b, code_b) = read_a, read_b
+    trim_a, trim_b = check_trim(trim_a), check_trim(trim_b)
+    code_a, code_b = check_code(code_a), check_code(code_b)
+    offset = _check_offset(offset)
+    if trim_a == trim_b:
+        raise MeasurementError(f"both reads are at trim {trim_a}, so they give no exponent")
+    if offset + min(trim_a, trim_b) <= 0:
+        raise MeasurementError("a zero tail gives no exponent")
+    value = math.log(code_a / code_b) / math.log((offset + trim_b) / (offset + trim_a))
+    if not 0 < value <= 3:
+        raise MeasurementError(
+            f"reads {trim_a}: {code_a} and {trim_b}: {code_b} give exponent {value:.3g}, "
+            "so the frequency does not rise with the tail"
+        )
+    return value
+
+
+def step_pct(exponent_value, trim, offset=TRIM_OFFSET):
+    """Frequency step from trim to trim + 1, in percent."""
+    exponent_value = _check_exponent(exponent_value)
+    offset = _check_offset(offset)
+    trim = finite_number("trim", trim)
+    if offset + trim <= 0:
+        raise MeasurementError(f"the tail is zero at trim {trim} with offset {offset}")
+    return 100.0 * (((offset + trim + 1) / (offset + trim)) ** exponent_value - 1)
+
+
+@dataclass
+class TrimNeed:
+    """Tail one part needs at the target, in units of today's Iu, and the exponent there."""
+
+    name: str
+    tail: float
+    exponent: float
+    trim: float
+    step_pct: float
+
+
+def trim_need(name, reads, target, offset=TRIM_OFFSET):
+    """Exact trim and tail at which a part reads the target code, from its two nearest reads.
+
+    The exponent is taken between the two reads nearest the target, so it is
+    the part's own over the codes that it uses.
+    """
+    if reads is None:
+        raise MeasurementError(f"{name}: reads are missing")
+    items = sorted({check_trim(trim): check_code(code) for trim, code in dict(reads).items()}.items())
+    if len(items) < 2:
+        raise MeasurementError(f"{name}: one read gives no exponent, two are needed")
+    target = _check_target(target)
+    offset = _check_offset(offset)
+
+    nearest = sorted(items, key=lambda item: (abs(item[1] - target), item[0]))[:2]
+    value = exponent(nearest[0], nearest[1], offset)
+    trim, code = nearest[0]
+    tail = (offset + trim) * (code / target) ** (1.0 / value)
+    exact = tail - offset
+    low = math.floor(exact)
+    return TrimNeed(name, tail, value, exact, step_pct(value, low, offset) if offset + low > 0 else math.inf)
+
+
+@dataclass
+class OffsetPlan:
+    """One offset k and the units (in today's Iu) that keep every part trimmable."""
+
+    offset: float
+    unit_low: float
+    unit_high: float
+
+    @property
+    def feasible(self):
+        return self.unit_low <= self.unit_high
+
+
+def offset_plans(needs, spare=SPARE_CODES, max_step_pct=MAX_STEP_PCT, offsets=OFFSET_CHOICES):
+    """For each offset k, the unit range that gives every part spare codes and a small step.
+
+    With tail = unit (k + code), a part that needs tail T sits at code T/unit - k,
+    which must lie within spare to 15 - spare. Its step there is about
+    (1 + unit/T)^n - 1, which must stay within max_step_pct.
+    """
+    needs = list(needs)
+    if not needs:
+        raise MeasurementError("no parts to plan the trim for")
+    low_code, high_code = TRIM_MIN + spare, TRIM_MAX - spare
+    if low_code >= high_code:
+        raise MeasurementError(f"{spare} spare codes at each end leave no codes to trim with")
+    largest = max(need.tail for need in needs)
+    smallest = min(need.tail for need in needs)
+    step_limit = min(need.tail * ((1 + max_step_pct / 100.0) ** (1.0 / need.exponent) - 1) for need in needs)
+
+    plans = []
+    for offset in offsets:
+        offset = _check_offset(offset)
+        unit_low = largest / (offset + high_code)
+        unit_high = min(smallest / (offset + low_code), step_limit)
+        plans.append(OffsetPlan(offset, unit_low, unit_high))
+    return plans
+
+
+def best_plan(plans):
+    """The feasible plan with the most room in its unit, or None."""
+    feasible = [plan for plan in plans if plan.feasible]
+    if not feasible:
+        return None
+    return max(feasible, key=lambda plan: (plan.unit_high / plan.unit_low, -plan.offset))
+
+
+def read_runs(folders):
+    """{label: reads} from every command.log under folders, one entry per distinct part.
+
+    A corner's benches at several temperatures and supplies trim the same part
+    at 27 C and 1.8 V, so equal reads under one folder count once.
+    """
+    found = {}
+    for folder in folders:
+        folder = Path(folder)
+        logs = sorted(folder.rglob("command.log"))
+        if not logs:
+            raise MeasurementError(f"{folder} holds no command.log")
+        seen = set()
+        for log in logs:
+            lines = [line for line in log.read_text().splitlines() if line.startswith(READS_PREFIXES)]
+            if not lines:
+                raise MeasurementError(f"{log} holds no trim reads")
+            reads = {}
+            for entry in lines[0].split(")", 1)[1].split(","):
+                trim, code = entry.split(":")
+                reads[int(trim)] = int(code)
+            key = tuple(sorted(reads.items()))
+            if key in seen:
+                continue
+            seen.add(key)
+            found[f"{folder.name}/{log.parent.relative_to(folder)}"] = reads
+    return found
+
+
+READS_PREFIXES = ("trim reads (trim: code)", "transistor trim reads (trim: code)")
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="Exponent, step and trim offset from the trim reads of signoff runs.")
+    parser.add_argument("folders", nargs="+", help="run folders whose command.log files hold trim reads")
+    parser.add_argument("--offset", type=float, default=TRIM_OFFSET, help="offset k of the trim law the reads were taken with")
+    parser.add_argument("--target", type=float, default=None, help="target code (default from the oscillator offset)")
+    arguments = parser.parse_args(argv)
+    target = target_code(OSCILLATOR_OFFSET_PCT) if arguments.target is None else arguments.target
+
+    needs = []
+    print(f"target code {target:.1f}, reads taken with k = {arguments.offset:g}")
+    print("| part | reads (trim: code) | n | exact trim | tail (Iu) | step |")
+    print("|---|---|---|---|---|---|")
+    for label, reads in read_runs(arguments.folders).items():
+        need = trim_need(label, reads, target, arguments.offset)
+        needs.append(need)
+        text = ", ".join(f"{trim}: {code}" for trim, code in reads.items())
+        print(f"| {label} | {text} | {need.exponent:.3f} | {need.trim:.2f} | {need.tail:.2f} | {need.step_pct:.1f} % |")
+
+    largest = max(needs, key=lambda need: need.tail)
+    smallest = min(needs, key=lambda need: need.tail)
+    print(f"tail ratio needed {largest.tail / smallest.tail:.3f} ({largest.name} over {smallest.name})")
+    print("| k | unit from | unit to | tail ratio at two spare codes |")
+    print("|---|---|---|---|")
+    plans = offset_plans(needs)
+    for plan in plans:
+        span = (plan.offset + TRIM_MAX - SPARE_CODES) / (plan.offset + TRIM_MIN + SPARE_CODES)
+        mark = "" if plan.feasible else " (none)"
+        print(f"| {plan.offset:g} | {plan.unit_low:.3f} | {plan.unit_high:.3f}{mark} | {span:.2f} |")
+    best = best_plan(plans)
+    if best is None:
+        print("no offset keeps two spare codes at each end with a step of 9 % or less")
+        return 1
+    print(f"best offset k = {best.offset:g}, unit {best.unit_low:.3f} to {best.unit_high:.3f} of today's Iu")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main())
