@@ -309,6 +309,22 @@ def offset_plans(needs, spare=SPARE_CODES, max_step_pct=MAX_STEP_PCT, offsets=OF
     return plans
 
 
+def largest_ratio(needs, spare=SPARE_CODES, max_step_pct=MAX_STEP_PCT):
+    """Widest spread of needed tails that any offset serves, and the offset that does it.
+
+    The step rule caps the unit at u_s, and the fastest part (tail T) must sit
+    at spare codes or more, so the best offset is k = T/u_s - spare and the
+    ratio reached is 1 + (codes between the spare ends) u_s/T.
+    """
+    needs = list(needs)
+    if not needs:
+        raise MeasurementError("no parts to plan the trim for")
+    smallest = min(need.tail for need in needs)
+    step_limit = min(need.tail * ((1 + max_step_pct / 100.0) ** (1.0 / need.exponent) - 1) for need in needs)
+    codes = (TRIM_MAX - spare) - (TRIM_MIN + spare)
+    return 1 + codes * step_limit / smallest, smallest / step_limit - (TRIM_MIN + spare)
+
+
 def best_plan(plans):
     """The feasible plan with the most room in its unit, or None."""
     feasible = [plan for plan in plans if plan.feasible]
@@ -342,7 +358,8 @@ def read_runs(folders):
             if key in seen:
                 continue
             seen.add(key)
-            found[f"{folder.name}/{log.parent.relative_to(folder)}"] = reads
+            inner = log.parent.relative_to(folder)
+            found[folder.name if inner == Path(".") else f"{folder.name}/{inner}"] = reads
     return found
 
 
@@ -351,6 +368,7 @@ READS_PREFIXES = ("trim reads (trim: code)", "transistor trim reads (trim: code)
 
 def main(argv=None):
     import argparse
+    import sys
 
     parser = argparse.ArgumentParser(description="Exponent, step and trim offset from the trim reads of signoff runs.")
     parser.add_argument("folders", nargs="+", help="run folders whose command.log files hold trim reads")
@@ -359,11 +377,17 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     target = target_code(OSCILLATOR_OFFSET_PCT) if arguments.target is None else arguments.target
 
+    try:
+        runs = read_runs(arguments.folders)
+    except (MeasurementError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 2
+
     needs = []
     print(f"target code {target:.1f}, reads taken with k = {arguments.offset:g}")
     print("| part | reads (trim: code) | n | exact trim | tail (Iu) | step |")
     print("|---|---|---|---|---|---|")
-    for label, reads in read_runs(arguments.folders).items():
+    for label, reads in runs.items():
         need = trim_need(label, reads, target, arguments.offset)
         needs.append(need)
         text = ", ".join(f"{trim}: {code}" for trim, code in reads.items())
@@ -372,6 +396,8 @@ def main(argv=None):
     largest = max(needs, key=lambda need: need.tail)
     smallest = min(needs, key=lambda need: need.tail)
     print(f"tail ratio needed {largest.tail / smallest.tail:.3f} ({largest.name} over {smallest.name})")
+    reach, offset = largest_ratio(needs)
+    print(f"with a step of {MAX_STEP_PCT:g} % or less and {SPARE_CODES} spare codes, any offset serves a ratio of {reach:.3f} at most (k = {offset:.2f})")
     print("| k | unit from | unit to | tail ratio at two spare codes |")
     print("|---|---|---|---|")
     plans = offset_plans(needs)
@@ -388,6 +414,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    import sys
-
-    sys.exit(main())
+    raise SystemExit(main())

@@ -4,7 +4,7 @@ import pytest
 
 from sylna import MeasurementError
 from sylna.trim import (
-    best_plan, exponent, main, offset_plans, read_runs, step_pct, trim_need,
+    best_plan, exponent, largest_ratio, main, offset_plans, read_runs, step_pct, trim_need,
 )
 
 
@@ -137,3 +137,15 @@ def test_main_says_when_no_offset_fits(tmp_path, capsys):
     write_log(tmp_path, "ff_hot", "6: 200, 2: 269, 3: 244")
     assert main([str(tmp_path)]) == 1
     assert "no offset" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("spread", [0.98, 1.02], ids=["just_inside", "just_outside"])
+def test_largest_ratio_is_the_edge_of_the_plans(spread):
+    fast = Need(4.74, 0.486)
+    reach, offset = largest_ratio([fast, Need(4.74 * 2.0, 0.35)])
+    limit = 4.74 * (1.09 ** (1 / 0.486) - 1)
+    assert reach == pytest.approx(1 + 11 * limit / 4.74)
+    assert offset == pytest.approx(4.74 / limit - 2)
+    needs = [fast, Need(4.74 * reach * spread, 0.35)]
+    plans = offset_plans(needs, offsets=[offset - 0.5, offset, offset + 0.5])
+    assert any(plan.feasible for plan in plans) == (spread < 1)
