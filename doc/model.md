@@ -29,37 +29,67 @@ The model trims itself as the datasheet trims a part. Its test-mode loop (INT2's
 
 | corner | channel reads (trim: code) | model reads | trim | model notch | channel notch | f_error_pct | cpu_s |
 |---|---|---|---|---|---|---|---|
-| tt | 6: 263, 7: 250 | 6: 263, 7: 251 | 6 | 2.0263 MHz | 1.9963 MHz | 1.50 % | 105 |
-| ss_cold | 6: 335, 13: 273, 14: 267 | 6: 337, 13: 272, 14: 267 | 14 | 2.2136 MHz | 2.2273 MHz | 0.61 % | 127 |
-| ff_hot | 6: 200, 2: 269, 3: 244 | 6: 200, 2: 271, 3: 244 | 2 | 1.9760 MHz | 1.9554 MHz | 1.05 % | 167 |
+| tt | 6: 263, 7: 250 | 6: 263, 7: 251 | 6 | 1.9719 MHz | 2.0045 MHz | 1.63 % | 78 |
+| ss_cold | 6: 336, 13: 273, 14: 267 | 6: 337, 13: 272, 14: 267 | 14 | 2.1546 MHz | 2.1695 MHz | 0.69 % | 136 |
+| ff_hot | 6: 200, 2: 269, 3: 244 | 6: 200, 2: 271, 3: 244 | 2 | 1.9229 MHz | 1.9605 MHz | 1.92 % | 161 |
 
-Run: `signoff sim signoff/sylna.toml model --corner tt,ss_cold,ff_hot`, build/sim/model (commit c93f579). cpu_s includes the transistors' trim and notch, about 80 s of each.
+Runs: `signoff sim signoff/sylna.toml model --corner CORNER`, /tmp/zeros/model_tt_p1, /tmp/zeros/model_ss_p1 and /tmp/zeros/model_ff_p1, with the predistorted section capacitors. cpu_s includes the transistors' trim and notch. Before the predistortion (commit c93f579) the errors were 1.50, 0.61 and 1.05 %.
 
 ## The three zeros
 
-Each zero is one arm of the ladder, and its frequency follows from its own copies and capacitors as w² = (g_INT/g_DIF)·g_RES·g_own/(C_int·C_dif), where g_INT and g_DIF are the copies that carry the arm's current to the next section, g_RES is the RES OTA and g_own is the DIF copy onto its own capacitor. The bench prints that estimate beside the zeros of the whole response, which are found in the s-plane and named by the loop whose capacitors move them.
+Each zero is one arm of the ladder, and its frequency follows from its own copies and capacitors as w² = (g_INT/g_DIF)·g_RES·g_own/(C_int·C_dif), where g_INT and g_DIF are the copies that carry the arm's current to the next section, g_RES is the RES OTA and g_own is the DIF copy onto its own capacitor. The bench prints that estimate beside the zeros of the whole response, which are found in the s-plane and named by the loop whose capacitors move them. The notch bench prints the channel's own nulls (`null1_mhz`, `null1_db` and so on, deepest first, each depth against the 100 kHz gain).
 
-| corner | section 1 | resonator | section 3 | nulls of the model's response | test-mode oscillation |
-|---|---|---|---|---|---|
-| tt | 2.0269 MHz | 1.9719 MHz | 2.0256 MHz | 2.0263 MHz | 1.9466 MHz |
-| ss_cold, −40 C, 1.62 V | 2.2151 MHz | 2.1265 MHz | 2.2130 MHz | 2.2136 MHz | 2.1218 MHz |
-| ff_hot, 85 C, 1.98 V | 1.9766 MHz | 1.9206 MHz | 1.9753 MHz | 1.9760 MHz | 1.8944 MHz |
+With the section capacitors drawn from the ideal values less an estimate of their parasitics, the sections' zeros sat 2.7 % above the resonator's at tt, and the channel showed two nulls. The section capacitors are now predistorted from the model's zeros (below), and the three zeros meet at tt:
 
-At tt the channel shows nulls at 1.996 and 2.043 MHz with its oscillator at 1.948 MHz. The model puts the resonator's zero lowest and both sections' zeros together above it, so the lower null is the resonator's and the upper one is the two sections'. The model places both about 1 % low, and its deepest point is the sections' pair where the channel's is the resonator's.
+| tt, 27 C, 1.8 V, trim 6 | section 1 | resonator | section 3 | nulls of the channel |
+|---|---|---|---|---|
+| model, capacitors of commit 812dc79 | 2.0269 MHz | 1.9720 MHz | 2.0256 MHz | 1.9963 MHz (112.0 dB), 2.0426 MHz (106.2 dB) |
+| model, predistorted | 1.9720 MHz | 1.9720 MHz | 1.9719 MHz | 2.0046 MHz (110.2 dB) |
+| channel, one section detuned by ±6 %, capacitors of commit 812dc79 | 2.0358 MHz | 1.9789 MHz | 2.0298 MHz | |
+| channel, one section detuned by ±6 %, predistorted | 1.9791 MHz | 1.9820 MHz | 1.9757 MHz | |
+| channel, one section detuned by ±10 %, predistorted | 1.9787 MHz | 1.9824 MHz | 1.9750 MHz | |
+
+Runs: `signoff sim signoff/sylna.toml model --corner tt` (/tmp/zeros/model_tt_base and /tmp/zeros/model_tt_p1) and `signoff sim signoff/sylna.toml notch --corner tt --at temp=27 --at vdd=1.8` (/tmp/zeros/notch_tt_base and /tmp/zeros/notch_tt_p1). Once the zeros meet, the channel shows one null, so its nulls can't say where each zero is. The detuned rows are therefore hand runs of the notch bench's own deck (ngspice in /tmp/zeros/split, trim 6) with section 1's two capacitors scaled up and section 3's scaled down by the same factor, which parts the three nulls. Each section's zero is its null times the factor (a zero goes as 1/C when both capacitors of its arm scale together), and the resonator's is the null between them. The ±6 % and ±10 % runs agree within 0.04 %, and the baseline's split (2.9 and 2.6 %) matches the model's (2.8 and 2.7 %), so the three zeros now lie within 0.4 % of each other in the channel as well.
+
+Note that the merged null sits 1.2 % above the zeros. The resonator's zero lies about 2 % off the axis, and where three zeros meet, the rest of the response tilts the minimum. The deepest point at tt moved from 1.996 to 2.005 MHz, and the test-mode oscillator (1.947 MHz) now sits 2.86 % below it, where it sat 2.42 % below (testmode, /tmp/zeros/testmode_tt). The characterised offset in `sylna/trim.py` (−2.4 %) is left as it is until the bias lines settle.
+
+Away from tt the zeros drift apart again, because the drawn core and the schematic sections do not track over temperature and supply:
+
+| corner | section 1 | resonator | section 3 | model notch | channel notch | f_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 1.9720 MHz | 1.9720 MHz | 1.9719 MHz | 1.9719 MHz | 2.0045 MHz | 1.63 % |
+| ss_cold, −40 C, 1.62 V | 2.1551 MHz | 2.1260 MHz | 2.1544 MHz | 2.1546 MHz | 2.1695 MHz | 0.69 % |
+| ff_hot, 85 C, 1.98 V | 1.9229 MHz | 1.9206 MHz | 1.9228 MHz | 1.9229 MHz | 1.9605 MHz | 1.92 % |
+
+Runs: /tmp/zeros/model_tt_p1, /tmp/zeros/model_ss_p1 and /tmp/zeros/model_ff_p1 (`signoff sim signoff/sylna.toml model --corner CORNER`).
+
+### Predistorting the section capacitors
+
+Each section's zero is set on the resonator's, because the trim reads the resonator. The resonator's capacitors are the drawn core's unit counts and stay as they are. The steps, which must be repeated whenever the OTAs, their bias or the core's extraction change, are:
+
+1. Run the model bench at tt. It writes `model_parameters.json` into its run folder.
+2. Run `python3 -m sylna.model.predistort RUN/spec/model/tt/model_parameters.json`, which prints the new widths of xcc1, xcl1, xcc3 and xcl3.
+3. Put those widths into `netlist/section.spice`, run the model bench again and check that its three zeros agree within 0.1 %, then run the notch bench at tt.
+
+The tool works on the model's node capacitances. For each section node it takes the whole capacitance (the MIM, the OTA inputs, the output copies and any wiring) and its parasitic, which is the whole less the MIM. Each arm's zero goes as 1/sqrt(C_i·C_c) of its two whole node capacitances, so the product of the two is multiplied by (f_section/f_resonator)², with both zeros taken from the s-plane, and the product is split in the prototype's ratio C_C/C_L = 20.5/3.09. Each drawn value is the new whole capacitance less its parasitic. The zeros pull on each other a little, so the step is repeated on the model until it settles (twice was enough). The width follows from the MIM that the block bench simulated at the old width, scaled as (W + 0.15)², on a 0.01 um grid. The tool refuses parameters whose MIM values don't match the widths in the netlist, since the scaling would then start from the wrong size.
+
+An example at tt (model_tt_base): section 1's zero was 2.0269 MHz against the resonator's 1.9720 MHz, so the product of its node capacitances rose by (2.0269/1.9720)² = 1.0565. The whole capacitances of i1 and c1 were 12.509 and 1.898 pF with parasitics of 23.9 and 17.5 fF. Split in the prototype's ratio they became 12.901 and 1.945 pF, and the drawn values 12.877 and 1.927 pF, so xcc1 went from W = 78.81 to 80.04 um and xcl1 from 30.51 to 30.89 um. Section 3 came out at 80.02 and 30.88 um.
 
 ## Other figures
 
 The same run prints each OTA's share of the input noise at 700 kHz (`noise_<ota>_pa2`), the change in the 8 MHz gain, the notch and the attenuation for 1 degree more excess phase in each OTA at 2 and at 8 MHz (`phase_<ota>_<f>_<figure>`), the A2 loops' Q with DIF2's +A2 copy 10 % weaker and stronger than RES2 (`a2_q_minus10`, `a2_q_plus10`), and the notch at −40, 27 and 85 C at the trimmed code (`drift_pct`).
 
+The figures below come from the same three runs as the table under Trim and agreement.
+
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ladder noise at 700 kHz | 24.6 pA/rtHz | 17.7 pA/rtHz | 24.5 pA/rtHz |
-| largest noise shares (pA²/Hz) | INT2 150, INT3 147, DIF3 103, INT1 88 | INT2 82, INT3 73, INT1 51, DIF3 50 | INT2 148, INT3 145, DIF3 100, INT1 86 |
-| A2 loops' Q (−10 %, +10 %) | 1.81, 1.82 | 0.86, 0.88 | 2.32, 2.31 |
-| notch at −40, 27, 85 C | 2.106, 2.026, 1.932 MHz | 2.214, 2.030, 1.844 MHz | 2.019, 2.016, 1.976 MHz |
-| gain at 8 MHz against 100 kHz, at the corner | −0.31 dB | −0.99 dB | −0.04 dB |
+| ladder noise at 700 kHz | 25.1 pA/rtHz | 17.9 pA/rtHz | 25.0 pA/rtHz |
+| largest noise shares (pA²/Hz) | INT2 156, INT3 154, DIF3 106, INT1 93 | INT2 84, INT3 76, INT1 53, DIF3 51 | INT2 153, INT3 153, DIF3 104, INT1 91 |
+| A2 loops' Q (−10 %, +10 %) | 1.81, 1.82 | 0.86, 0.87 | 2.32, 2.31 |
+| notch at −40, 27, 85 C | 2.049, 1.972, 1.880 MHz | 2.155, 1.975, 1.794 MHz | 1.966, 1.961, 1.923 MHz |
+| gain at 8 MHz against 100 kHz, at the corner | −0.27 dB | −0.93 dB | −0.01 dB |
 
-At tt the channel's notch bench reads −0.76 dB at 8 MHz (build/sim/notch_tt_nominal), so about 0.45 dB of the channel's loss is not in the model. The sampler's load on the TIA and the input stage's load on i1 and A1 are not modelled. The noise covers the ladder's OTAs only. An OTA's shared noise is taken as fully correlated between its copies and each copy adds its own, so the model reads below the channel's .noise (31.0 pA/rtHz at tt with the input stage, TIA and bias).
+At tt the channel's notch bench reads −0.73 dB at 8 MHz (/tmp/zeros/notch_tt_p1), so about 0.45 dB of the channel's loss is not in the model. The sampler's load on the TIA and the input stage's load on i1 and A1 are not modelled. The noise covers the ladder's OTAs only. An OTA's shared noise is taken as fully correlated between its copies and each copy adds its own, so the model reads below the channel's .noise (31.0 pA/rtHz at tt with the input stage, TIA and bias).
 
 `make model` runs the bench at the three corners and the population bench `model_population` at tt, and writes the figures to build/model/ and the histogram to doc/plots/model_mismatch.png. The population draws 10,000 parts from the copy gm errors of 12 fixed-seed kit mismatch samples of the blocks (an error shared by each OTA's copies and one of each copy's own), trims each part through its own oscillator and reads its notch, attenuation and zeros.
 
