@@ -1,6 +1,7 @@
 """One-point trim search through the test-mode code."""
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -334,10 +335,11 @@ def best_plan(plans):
 
 
 def read_runs(folders):
-    """{label: reads} from every command.log under folders, one entry per distinct part.
+    """{part: reads} from every command.log under folders.
 
-    A corner's benches at several temperatures and supplies trim the same part
-    at 27 C and 1.8 V, so equal reads under one folder count once.
+    A part is a run folder less its temperature and supply (tt, tt_sample_3),
+    because every point of one part is trimmed at 27 C and 1.8 V. Its points
+    must agree on the reads.
     """
     found = {}
     for folder in folders:
@@ -345,21 +347,21 @@ def read_runs(folders):
         logs = sorted(folder.rglob("command.log"))
         if not logs:
             raise MeasurementError(f"{folder} holds no command.log")
-        seen = set()
         for log in logs:
             lines = [line for line in log.read_text().splitlines() if line.startswith(READS_PREFIXES)]
             if not lines:
                 raise MeasurementError(f"{log} holds no trim reads")
             reads = {}
-            for entry in lines[0].split(")", 1)[1].split(","):
-                trim, code = entry.split(":")
-                reads[int(trim)] = int(code)
-            key = tuple(sorted(reads.items()))
-            if key in seen:
-                continue
-            seen.add(key)
-            inner = log.parent.relative_to(folder)
-            found[folder.name if inner == Path(".") else f"{folder.name}/{inner}"] = reads
+            try:
+                for entry in lines[0].split(")", 1)[1].split(","):
+                    trim, code = entry.split(":")
+                    reads[int(trim)] = int(code)
+            except ValueError:
+                raise MeasurementError(f"{log}: garbled trim reads: {lines[0]}") from None
+            part = re.sub(r"_temp_[-\d.]+_vdd_[\d.]+$", "", log.parent.name)
+            if part in found and found[part] != reads:
+                raise MeasurementError(f"{part} was trimmed twice with different reads: {found[part]} and {reads}")
+            found[part] = reads
     return found
 
 

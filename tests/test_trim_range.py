@@ -119,9 +119,23 @@ def write_log(folder, name, reads):
 def test_runs_count_each_part_once(tmp_path):
     write_log(tmp_path, "tt_temp_-40.0_vdd_1.62", "6: 263, 7: 250")
     write_log(tmp_path, "tt_temp_85.0_vdd_1.98", "6: 263, 7: 250")
-    write_log(tmp_path, "sample_3", "6: 281, 8: 262, 9: 255")
+    write_log(tmp_path, "tt_sample_3", "6: 281, 8: 262, 9: 255")
+    write_log(tmp_path, "tt_sample_4", "6: 263, 7: 250")
     runs = read_runs([tmp_path])
-    assert sorted(runs.values(), key=len) == [{6: 263, 7: 250}, {6: 281, 8: 262, 9: 255}]
+    assert runs == {"tt": {6: 263, 7: 250}, "tt_sample_3": {6: 281, 8: 262, 9: 255}, "tt_sample_4": {6: 263, 7: 250}}
+
+
+def test_points_of_one_part_must_agree(tmp_path):
+    write_log(tmp_path, "ss_cold_temp_-40.0_vdd_1.62", "6: 336, 13: 273, 14: 267")
+    write_log(tmp_path, "ss_cold_temp_85.0_vdd_1.62", "6: 336, 13: 273, 14: 266")
+    with pytest.raises(MeasurementError):
+        read_runs([tmp_path])
+
+
+def test_garbled_reads_fail(tmp_path):
+    write_log(tmp_path, "tt", "6: 263, 7")
+    with pytest.raises(MeasurementError):
+        read_runs([tmp_path])
 
 
 def test_runs_without_reads_fail(tmp_path):
