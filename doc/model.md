@@ -53,6 +53,8 @@ Runs: `signoff sim signoff/sylna.toml model --corner tt` (/tmp/zeros/model_tt_ba
 
 Note that the merged null sits 1.2 % above the zeros. The resonator's zero lies about 2 % off the axis, and where three zeros meet, the rest of the response tilts the minimum. The deepest point at tt moved from 1.996 to 2.005 MHz, and the test-mode oscillator (1.947 MHz) now sits 2.86 % below it, where it sat 2.42 % below (testmode, /tmp/zeros/testmode_tt). The characterised offset in `sylna/trim.py` (−2.4 %) is left as it is until the bias lines settle.
 
+The channel's input noise at 700 kHz rose from 30.96 to 31.42 pA/rtHz (noise bench at tt, /tmp/zeros/noise_tt_base on the capacitors of commit 812dc79 and /tmp/zeros/noise_tt). The signal gain at 700 kHz is unchanged (+0.086 dB against 100 kHz in both), and the model's share of every OTA rises by 3 to 6 %, so the change is in the noise gain from the OTAs to out.
+
 Away from tt the zeros drift apart again, because the drawn core and the schematic sections do not track over temperature and supply:
 
 | corner | section 1 | resonator | section 3 | model notch | channel notch | f_error_pct |
