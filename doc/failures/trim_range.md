@@ -16,7 +16,7 @@ The reads are those of `testmode` (signoff sim, schematic) against a target of 2
 
 ## No offset fits the second channel's exponents
 
-**Seen in:** the trim reads of the notch bench on the extracted core, with the section capacitors predistorted (commit of this note). The corners are `signoff sim signoff/sylna.toml notch --corner CORNER --at temp=-40,85 --at vdd=1.62,1.98 --samples 0 -j 1` in /tmp/zeros/notch_tt_ends, /tmp/zeros/notch_ss_ends and /tmp/zeros/notch_ff_ends, and the mismatch samples `signoff sim signoff/sylna.toml notch --corner tt --samples 12 -j 1` in /tmp/zeros/notch_tt_mc. The ff_hot part trims to code 2 with a 10.2 % step, so its trim error can reach 5.1 % against 4.5 %, and the ss_cold part trims to code 14 with one code to spare.
+**Seen in:** the trim reads of the notch bench on the extracted core, with the section capacitors predistorted (commit e734b5c). The corners are `signoff sim signoff/sylna.toml notch --corner CORNER --at temp=-40,85 --at vdd=1.62,1.98 --samples 0 -j 1` in /tmp/zeros/notch_tt_ends, /tmp/zeros/notch_ss_ends and /tmp/zeros/notch_ff_ends, and the mismatch samples `signoff sim signoff/sylna.toml notch --corner tt --samples 12 -j 1` in /tmp/zeros/notch_tt_mc. The ff_hot part trims to code 2 with a 10.2 % step, so its trim error can reach 5.1 % against 4.5 %, and the ss_cold part trims to code 14 with one code to spare.
 
 **The figures.** `python3 -m sylna.trim FOLDER...` reads every command.log, takes the exponent n of f ∝ (k + code)^n between the two reads nearest the target (262.3), and gives each part's exact trim, the tail it needs in units of today's Iu (tail = Iu (2.5 + code)) and the step at the code below it.
 
@@ -38,4 +38,4 @@ No k meets both. The widest spread that any k serves under the step rule is 1 + 
 
 **What would make it fit.** Holding ff_hot as it is, ss_cold's tail must come down to 3.13 · 4.74 = 14.84 Iu. Its code at trim 6 (336) must then reach the target over a tail ratio of 14.84/8.5, which needs n ≥ ln(336/262.3)/ln(14.84/8.5) = 0.44 on average from code 6 to the top, against 0.35 today. This is the raise of n at the top codes that the new output and fold cascode lines are meant to give. Once they are in, the same command on the new corner and sample runs gives the k and unit range, and `TRIM_OFFSET` and the trim mirror's fingers change together. The fixed fingers and the bit and reference fingers are written by xschem/generator/trim.py, so the change goes into that script and trim.sch is generated from it again.
 
-**A search that stops one code short.** At ss_cold the search reads trim 6 (336), predicts 13 with the fixed exponent of 0.4, reads 13 (273) and its neighbour 14 (267), and stops at 14, 1.8 % from the target. With the part's own exponent (0.35) the prediction would have been 15, which the reads put near 261.5, 0.3 % from the target. `TRIM_EXPONENT` stays at 0.4 until the exponents are measured again on the new bias lines.
+**A search that stops one code short.** At ss_cold the search reads trim 6 (336), predicts 13 with the fixed exponent of 0.4, reads 13 (273) and its neighbour 14 (267), and stops at 14, 1.8 % from the target. With the part's own exponent (0.35) the prediction would have been 15, where that exponent puts the code near 261.5, 0.3 % from the target. Trim 15 was not read. `TRIM_EXPONENT` stays at 0.4 until the exponents are measured again on the new bias lines.
