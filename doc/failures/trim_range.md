@@ -36,6 +36,8 @@ The samples sit well inside the corners, so the corners alone set the range. Not
 
 No k meets both. The widest spread that any k serves under the step rule is 1 + 11 · 0.919/4.74 = 3.13, at k = 3.16, against the 3.66 needed. The tool's table for k from 0 to 10 in half units (one W=2 L=2 finger each) shows the same at every k: up to k = 3 the step caps the unit below what ss_cold needs, and from k = 3.5 the range does. So xschem/trim.sch and `TRIM_OFFSET` are left at k = 2.5 and Iu = 2 I_ref/17.
 
+**One trial on the transistors.** k = 3.5 at the same unit (seven fixed fingers, `TRIM_OFFSET` = 3.5, development runs of the notch bench in /tmp/zeros/trial_k35_ff_hot and /tmp/zeros/trial_k35_ss_cold, stopped after their first points). The ff_hot part read 6: 191, 1: 269, 2: 244 and trimmed to code 1, and the ss_cold part read 6: 320, 12: 273, 13: 268 and trimmed to code 13, where the table's tails (4.74 and 17.35 Iu) put them at 1.24 and 13.85. Both chose the same tail as at k = 2.5 and gave the same notch to the last digit (2.0160 MHz at ff_hot, −40 C, 1.98 V, and 2.1695 MHz at ss_cold, −40 C, 1.62 V), so a new offset at a fixed unit only slides every part's code and breaks ff_hot's spare codes. The trial was reverted. Note that a pair of reads one code apart carries the counter's one count, which is about ±0.06 on n: the same tails read 273 and 267 at k = 2.5 (n = 0.355) and 273 and 268 here (n = 0.296).
+
 **What would make it fit.** Holding ff_hot as it is, ss_cold's tail must come down to 3.13 · 4.74 = 14.84 Iu. Its code at trim 6 (336) must then reach the target over a tail ratio of 14.84/8.5, which needs n ≥ ln(336/262.3)/ln(14.84/8.5) = 0.44 on average from code 6 to the top, against 0.35 today. This is the raise of n at the top codes that the new output and fold cascode lines are meant to give. Once they are in, the same command on the new corner and sample runs gives the k and unit range, and `TRIM_OFFSET` and the trim mirror's fingers change together. The fixed fingers and the bit and reference fingers are written by xschem/generator/trim.py, so the change goes into that script and trim.sch is generated from it again.
 
 **A search that stops one code short.** At ss_cold the search reads trim 6 (336), predicts 13 with the fixed exponent of 0.4, reads 13 (273) and its neighbour 14 (267), and stops at 14, 1.8 % from the target. With the part's own exponent (0.35) the prediction would have been 15, where that exponent puts the code near 261.5, 0.3 % from the target. Trim 15 was not read. `TRIM_EXPONENT` stays at 0.4 until the exponents are measured again on the new bias lines.
