@@ -222,7 +222,7 @@ def exponent(read_a, read_b, offset=TRIM_OFFSET):
     if not 0 < value <= 3:
         raise MeasurementError(
             f"reads {trim_a}: {code_a} and {trim_b}: {code_b} give exponent {value:.3g}, "
-            "so the frequency does not rise with the tail"
+            "outside 0 to 3, so the frequency does not follow the tail"
         )
     return value
 
