@@ -16,8 +16,8 @@ xrvq vcmq vcm vss sky130_fd_pr__res_high_po W=0.35 L=107.7 mult=1 m=1
 xcvq vcmq vss sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
 
 * ends of the resonator's outer copies
-xcc1 i1 vss sky130_fd_pr__cap_mim_m3_1 W=78.81 L=78.81 MF=1 m=1
-xcc3 i3 vss sky130_fd_pr__cap_mim_m3_1 W=78.81 L=78.81 MF=1 m=1
+xcc1 i1 vss sky130_fd_pr__cap_mim_m3_1 W=80.04 L=80.04 MF=1 m=1
+xcc3 i3 vss sky130_fd_pr__cap_mim_m3_1 W=80.02 L=80.02 MF=1 m=1
 ri1 i1 vss 1meg
 ra1 a1 vss 1meg
 ri3 i3 vss 1meg
