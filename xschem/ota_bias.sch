@@ -157,15 +157,15 @@ C {lab_pin.sym} 2280 -200 0 0 {name=l96 lab=bg}
 C {lab_pin.sym} 2320 -170 0 1 {name=l97 lab=av}
 C {lab_pin.sym} 2320 -200 0 1 {name=l98 lab=vss}
 T {multiplier} 2340 -190 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 2160 -260 0 0 {name=RVA W=0.35 L=113 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 -260 0 0 {name=RVA W=0.35 L=226 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2160 -290 0 0 {name=l99 lab=bo}
 C {lab_pin.sym} 2160 -230 0 0 {name=l100 lab=bg}
 C {lab_pin.sym} 2140 -260 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2160 -140 0 0 {name=RVB W=0.35 L=323 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2160 -140 0 0 {name=RVB W=0.35 L=646 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2160 -170 0 0 {name=l102 lab=bg}
 C {lab_pin.sym} 2160 -110 0 0 {name=l103 lab=av}
 C {lab_pin.sym} 2140 -140 0 0 {name=l104 lab=vss}
-T {105k over 300k} 2020 -200 0 0 0.18 0.18 {}
+T {210k over 600k, so the divider takes under a quarter of the branch at code 0} 2020 -200 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -200 0 0 {name=MV1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -230 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 2480 -200 0 0 {name=l106 lab=vcm}

@@ -67,7 +67,7 @@ The output cascodes and the fold cascodes now have lines of their own in `ota_bi
 | ff_hot, 85 C, 1.62 V | 0 | 69 | output cascode | 69 | 328 | 262 |
 | tt | 6 | 111 | tail | 117 | 204 | 269 |
 
-The runs are `signoff sim signoff/sylna.toml ota_dc --corner C --at temp=T --at vdd=V --at low=CODE --at high=CODE --schematic`. The output cascode at ff_hot, 85 C and 1.62 V went from -20 to 69 mV, which closes that crossing (doc/crossings.md). The tail at ss and 85 C is not mended, because vcm stays near 1.15 V while the pair's Vgs at a 31 uA tail reaches 0.99 V. At 1.62 V there is no room to raise vcm: the tail (0.21 V of vdsat), the pair (0.99 V of Vgs) and the two PMOS devices of a copy (0.32 V) need 1.67 V with 50 mV on each.
+The runs are `signoff sim signoff/sylna.toml ota_dc --corner C --at temp=T --at vdd=V --at low=CODE --at high=CODE --schematic`. The output cascode at ff_hot, 85 C and 1.62 V went from -20 to 69 mV, which closes that crossing (doc/crossings.md). The table is from the lines with RVA and RVB at 105 and 300 kOhm. At 210 and 600 kOhm, as kept, the least margin at code 0 on the four crossings is 57 to 80 mV, because the divider then takes under a quarter of the branch current at the lowest codes. The tail at ss and 85 C is not mended, because vcm stays near 1.15 V while the pair's Vgs at a 31 uA tail reaches 0.99 V. At 1.62 V there is no room to raise vcm: the tail (0.21 V of vdsat), the pair (0.99 V of Vgs) and the two PMOS devices of a copy (0.32 V) need 1.67 V with 50 mV on each.
 
 With the gated copies switched on their cascodes (gated_copy_gate_pass.md) the extracted channel at ss_cold reads, after the trim at 27 C and 1.8 V (code 13), a notch of 2.165, 2.259, 1.820 and 1.915 MHz at -40 C and 1.62 V, -40 C and 1.98 V, 85 C and 1.62 V, 85 C and 1.98 V (`signoff sim signoff/sylna.toml notch --corner ss_cold --samples 0 -j 4`), before the section capacitors were predistorted.
 
