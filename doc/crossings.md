@@ -21,12 +21,12 @@ Each run is `signoff sim benches/crossings.toml BENCH --corner ss_cold_high,ff_h
 | input stage | `input_stb` | least phase margin over the codes (deg), limit 45 | 50.3 | 52.3 | 56.5 | 49.0 | `build/sim/crossings_tia2` |
 | ADC sampler | `sampler` | tracking error (mV) | 0.36 | 0.41 | 0.39 | 0.40 | `build/sim/crossings_blocks` |
 | squarer | `squarer` | period at 2 MHz (ns) and duty (%) | 500.0, 49.7 | 500.0, 49.5 | 500.0, 49.6 | 500.0, 49.6 | `build/sim/crossings_blocks` |
-| OTA | `ota_dc` at codes 0 and 15 | least vds - vdsat at code 0 (mV) | 61.6 | -19.8 | 80.6 | 73.2 | `build/sim/crossings_ota_dc` |
+| OTA | `ota_dc` at codes 0 and 15 | least vds - vdsat at code 0 (mV) | 57.4 | 61.2 | 80.2 | 72.6 | `build/sim/crossings_ota_dc` |
 
 ## What the crossings found
 
 The TIA lost its margin at the low trim codes on three crossings (26.1 degrees at ss_rc_low, code 0) while it still took its bias from the trimmed mirror. Its bias and the input stage's now come from I_ref, and the TIA row above is from the run after that change (doc/failures/tia_starved_at_low_trim.md). `tia_stb` and `input_stb` print the margin at all sixteen codes, so the rows in CI hold this case at the sign-off corners.
 
-At ff_hot_low the PMOS cascode of each output copy (M2 of `ota_output`) sits 20 mV into triode at code 0, because the Vgs-multiplied vcm of 1.22 V leaves 0.40 V for the two PMOS devices at 1.62 V. The copy still conducts its current, but its output resistance falls there. Code 15 leaves several devices out of saturation at every crossing, as at the sign-off corners, because no corner trims that high. This case is not mended and stands in signoff/pending.
+At ff_hot_low the PMOS cascode of each output copy (M2 of `ota_output`) used to sit 20 mV into triode at code 0, because vbpc followed vdd while the Vgs-multiplied vcm of 1.22 V left 0.40 V for the two PMOS devices at 1.62 V. vbpc is now referred to vcm and the fold cascodes have a line of their own (doc/failures/ota_headroom_hot.md), and the OTA row above is from the run after that change. Code 15 leaves several devices out of saturation at every crossing, as at the sign-off corners, because no corner trims that high.
 
 The trimmed benches of the whole channel (notch, testmode) were not run at the crossings.
