@@ -40,6 +40,30 @@ set nout = ( xm3 xm4 )
 set pfet = msky130_fd_pr__pfet_01v8
 set nfet = msky130_fd_pr__nfet_01v8
 
+* test-mode loop: gated copies, RES2, the bias lines and c2_test, printed one by one
+set gated = ( xresonator.xcore.xint2_c2 xresonator.xcore.xdif2_i2 xresonator.xcore.xdif2_c2 xresonator.xcore.xdif2_a2 )
+set looppfet = ( xbias.xm3 xbias.xm4 xbias.xm5 xresonator.xtest.xm3 xresonator.xtest.xm4 xresonator.xtest.xm18 xresonator.xtest.xm19 )
+set loopnfet = ( xbias.xm1 xbias.xm2 xbias.xm6 xbias.xm13 xresonator.xres2_a2.xm3 xresonator.xres2_a2.xm4 xresonator.xtest.xm5 xresonator.xtest.xm6 xresonator.xtest.xm7 xresonator.xtest.xm8 xresonator.xtest.xm11 xresonator.xtest.xm12 xresonator.xtest.xm13 xresonator.xtest.xm14 xresonator.xtest.xm15 xresonator.xtest.xm16 xresonator.xtest.xm17 )
+foreach copy $gated
+  set looppfet = ( $looppfet {$copy}.xm1 {$copy}.xm2 )
+  set loopnfet = ( $loopnfet {$copy}.xm3 {$copy}.xm4 )
+end
+foreach dev $pcore
+  set looppfet = ( $looppfet xresonator.xres2.{$dev} )
+end
+foreach dev $ncore
+  set loopnfet = ( $loopnfet xresonator.xres2.{$dev} )
+end
+set looppfet = ( $looppfet xresonator.xres2_a2.xm1 xresonator.xres2_a2.xm2 )
+
+* switches, printed as vgs - vth, since a closed switch sits in triode by design
+set switchpfet = ( xbias.xm10 xbias.xm11 xresonator.xtest.xm1 )
+set switchnfet = ( xbias.xm7 xbias.xm8 xbias.xm9 xbias.xm12 xresonator.xtest.xm2 xresonator.xtest.xm9 xresonator.xtest.xm10 xresonator.xtest.xm20 )
+foreach copy $gated
+  set switchpfet = ( $switchpfet {$copy}.xm6 )
+  set switchnfet = ( $switchnfet {$copy}.xm5 {$copy}.xm7 {$copy}.xm8 )
+end
+
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -119,6 +143,66 @@ while $code le $stop
     end
     set worstvalue = "$&worst"
     echo "code $code $mode vcm $vcm worst $worstvalue mV at $worstname :$line"
+
+    * Each loop device's margin in mV, or off below 10 nA, and each switch's vgs - vth.
+    * Normal mode is kept and printed beside test mode.
+    set values = ( )
+    foreach kind margin overdrive
+      strcmp same $kind margin
+      foreach type p n
+        if $same = 0
+          set members = ( $looppfet )
+          strcmp isn $type n
+          if $isn = 0
+            set members = ( $loopnfet )
+          end
+        else
+          set members = ( $switchpfet )
+          strcmp isn $type n
+          if $isn = 0
+            set members = ( $switchnfet )
+          end
+        end
+        set model = $pfet
+        if $isn = 0
+          set model = $nfet
+        end
+        foreach dev $members
+          if $same = 0
+            let m = 1000*(abs(@m.xdut.xnotch.{$dev}.{$model}[vds]) - abs(@m.xdut.xnotch.{$dev}.{$model}[vdsat]))
+          else
+            let m = 1000*(abs(@m.xdut.xnotch.{$dev}.{$model}[vgs]) - abs(@m.xdut.xnotch.{$dev}.{$model}[vth]))
+          end
+          let m = floor(m + 0.5)
+          set value = "$&m"
+          let current = abs(@m.xdut.xnotch.{$dev}.{$model}[id])
+          if $same = 0
+            if current < 1e-8
+              set value = "off"
+            end
+          end
+          set values = ( $values $value )
+        end
+      end
+    end
+    strcmp same $mode normal
+    if $same = 0
+      set normalvalues = ( $values )
+    else
+      let index = 0
+      foreach kind margin overdrive
+        set members = ( $looppfet $loopnfet )
+        strcmp same $kind overdrive
+        if $same = 0
+          set members = ( $switchpfet $switchnfet )
+        end
+        foreach dev $members
+          let index = index + 1
+          set slot = "$&index"
+          echo "code $code loop $kind $dev normal $normalvalues[$slot] test $values[$slot]"
+        end
+      end
+    end
   end
   alter @vtest[pulse] = [ 0 $supply 1u 1n 1n 1 2 ]
 

@@ -14,6 +14,7 @@ from sylna.bench import (
     deepest_frequency, envelope, rising_edges, window_start,
 )
 from sylna.bench.measure_noise import write_spectrum
+from sylna.bench.measure_testmode import fold_peak
 from sylna.bench.waveform import decimate
 from sylna.trim import TIMEOUT_CODE, target_code
 
@@ -197,6 +198,7 @@ def test_testmode(tmp_path):
     assert figures["f_error_pct"] == pytest.approx(1.0, abs=0.01)
     assert figures["amp_error_20us_pct"] == pytest.approx(100 * math.exp(-20 / 6), abs=0.2)
     assert 0 <= figures["code_error"] <= 1
+    assert figures["fold_peak_pct"] == pytest.approx(0, abs=1e-6)
 
     # start-up of c2: 50 mV final amplitude around 0.9 V, rising with 6 us
     startup = np.loadtxt(tmp_path / "c2_startup.csv", delimiter=",", skiprows=1)
@@ -209,6 +211,61 @@ def test_testmode(tmp_path):
     assert 900 - late.min() == pytest.approx(50, rel=0.05)
     early = startup[(startup[:, 0] > 1.5) & (startup[:, 0] < 3), 1]
     assert early.max() - 900 < 20
+
+
+@pytest.mark.parametrize("first, second", [(45.0, 20.0), (20.0, 45.0)])
+def test_testmode_fold_peak(tmp_path, first, second):
+    result, figures = run_bench(tmp_path, "testmode", part(tmp_path, fold1_pct=first, fold2_pct=second))
+    passed(result)
+    assert figures["fold_peak_pct"] == pytest.approx(45.0, rel=0.01)
+    assert figures["amp_final_mv"] == pytest.approx(50, rel=0.02)
+
+
+def test_testmode_without_fold_sources_fails(tmp_path):
+    path = part(tmp_path)
+    text = path.read_text()
+    path.write_text(text.replace("xnotch swing vss stand_in_notch", "* xnotch swing vss stand_in_notch"))
+    result, _ = run_bench(tmp_path, "testmode", path)
+    assert result.returncode != 0
+    assert "fold sources are not in the circuit" in result.stderr
+
+
+def fold_waves(rest=17e-3, share=(0.3, 0.5), frequency=2e6, stop=60e-6):
+    time_values = np.linspace(0, stop, 60001)
+    swing = np.where(time_values > 1e-6, np.sin(2 * np.pi * frequency * time_values), 0.0)
+    return time_values, [rest * (1 + share[0] * swing), rest * (1 - share[1] * swing)]
+
+
+def test_fold_peak_of_known_sides():
+    time_values, sides = fold_waves()
+    assert fold_peak(time_values, sides, 0.5e-6) == pytest.approx(50.0, rel=1e-3)
+    assert fold_peak(time_values, sides[::-1], 0.5e-6) == pytest.approx(50.0, rel=1e-3)
+
+
+def test_fold_peak_reads_only_the_final_periods():
+    # a 90 % swing that has died out before the final ten periods does not count
+    time_values, sides = fold_waves()
+    early = (time_values > 1e-6) & (time_values < 20e-6)
+    sides[0] = np.where(early, 17e-3 * (1 + 0.9 * np.sin(2 * np.pi * 2e6 * time_values)), sides[0])
+    assert fold_peak(time_values, sides, 0.5e-6) == pytest.approx(50.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["no_rest", "short", "nan", "one_side", "length"])
+def test_fold_peak_refuses_bad_input(damage):
+    time_values, sides = fold_waves()
+    period = 0.5e-6
+    if damage == "no_rest":
+        sides[1] = sides[1] - 17e-3
+    elif damage == "short":
+        time_values, sides = time_values[::200], [side[::200] for side in sides]
+    elif damage == "nan":
+        sides[0][-5] = np.nan
+    elif damage == "one_side":
+        sides = sides[:1]
+    elif damage == "length":
+        sides[1] = sides[1][:-1]
+    with pytest.raises(MeasurementError):
+        fold_peak(time_values, sides, period)
 
 
 def test_supply(tmp_path):

@@ -57,6 +57,14 @@ RESONATOR_RUN = 40e-6
 AMPLITUDE_AT = 20e-6
 FREQUENCY_WINDOW = 20e-6
 FINAL_PERIODS = 10
+FOLD_PEAK_LIMIT_PCT = 60.0
+
+# DIF2's fold-diode sources, whose voltage over each 5 kOhm degeneration is its
+# fold-side current: the schematic core's names, then the extracted core's
+FOLD_SOURCES = (
+    ("xchannel.xnotch.xresonator.xcore.xdif2.e1", "xchannel.xnotch.xresonator.xcore.xdif2.e2"),
+    ("xchannel.xnotch.xresonator.xcore.xdif2_e1", "xchannel.xnotch.xresonator.xcore.xdif2_e2"),
+)
 STARTUP_POINTS = 4000
 NOISE_START = 100e3
 NOISE_STOP = 40e6

@@ -8,7 +8,7 @@ import numpy as np
 
 from .. import finite_number
 from ..code import expected_code
-from ..ngspice import Session
+from ..ngspice import NgspiceError, Session
 from ..trim import TIMEOUT_CODE, check_trim
 from .deck import (
     CLK_PERIOD, CLK_PHASE, COUNTER_BITS, DONE_LEVEL, MAX_STEP, MIXER_AC, NOTCH_HIGH, NOTCH_LOW, NOTCH_POINTS,
@@ -90,10 +90,17 @@ class DeckSession:
             raise BenchError(f"devices simulate at {printed:g} C instead of {self.conditions.temp:g} C")
         return output
 
-    def transient(self, stop, max_step, saved):
-        self._prepare(saved)
+    def transient(self, stop, max_step, saved, optional=()):
+        """Time and the saved vectors. A name in optional may be missing from the circuit."""
+        self._prepare(list(saved) + list(optional))
         self._analyse(f"tran {max_step:g} {stop:g} 0 {max_step:g}")
-        return self.session.vector("time"), {name: self.session.vector(name) for name in saved}
+        waves = {name: self.session.vector(name) for name in saved}
+        for name in optional:
+            try:
+                waves[name] = self.session.vector(name)
+            except NgspiceError:
+                pass
+        return self.session.vector("time"), waves
 
     def ac(self, points, start, stop):
         """Transimpedance from the mixer's Norton current to out.

@@ -5,6 +5,7 @@
 .subckt channel vdd vss iin out hold clk32 test_en trim0 trim1 trim2 trim3 clk_osc c2probe
 + params: f6=2.0e6 offset_pct=0 dead=0 tempco=0 supply_coeff=0 hd2=0 idd=0.6m
 + amplitude=50m rise_us=2 rin=1m ripple=0 whole=1 whole_dead=0 whole_offset_pct=0
++ fold1_pct=0 fold2_pct=0
 
 * input held at 0.9 V behind rin, its current into a 100 kohm transimpedance
 vsense iin input dc 0
@@ -49,7 +50,29 @@ benvelope vss envelope i = {1e-12/(rise_us*1e-6)}*({amplitude}*v(enable,vss) - v
 cenvelope envelope vss 1p
 bc2 c2probe vss v = 0.9 + v(envelope,vss)*sin(6.283185307*v(phase,vss))
 bsquarer clk_osc vss v = v(enable,vss)*v(vdd,vss)*(0.5 + 0.5*tanh(8*sin(6.283185307*v(phase,vss))))
+
+* DIF2's fold sides under the schematic core's names, 17 mV at rest, each
+* swinging its own share with the envelope
+bswing swing vss v = v(envelope,vss)/{amplitude}*sin(6.283185307*v(phase,vss))
+xnotch swing vss stand_in_notch fold1_pct={fold1_pct} fold2_pct={fold2_pct}
 .ends channel
+
+.subckt stand_in_notch swing vss params: fold1_pct=0 fold2_pct=0
+xresonator swing vss stand_in_resonator fold1_pct={fold1_pct} fold2_pct={fold2_pct}
+.ends stand_in_notch
+
+.subckt stand_in_resonator swing vss params: fold1_pct=0 fold2_pct=0
+xcore swing vss stand_in_core fold1_pct={fold1_pct} fold2_pct={fold2_pct}
+.ends stand_in_resonator
+
+.subckt stand_in_core swing vss params: fold1_pct=0 fold2_pct=0
+xdif2 swing vss stand_in_fold fold1_pct={fold1_pct} fold2_pct={fold2_pct}
+.ends stand_in_core
+
+.subckt stand_in_fold swing vss params: fold1_pct=0 fold2_pct=0
+be1 e1 vss v = 17m*(1 + {fold1_pct/100}*v(swing,vss))
+be2 e2 vss v = 17m*(1 - {fold2_pct/100}*v(swing,vss))
+.ends stand_in_fold
 
 * Test-mode core of the trim reads: the same part with its whole-channel
 * parameters off and clk32 grounded.
