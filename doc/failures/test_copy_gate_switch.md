@@ -57,7 +57,7 @@ A smaller part is amplitude. During start-up the fixed core's oscillator reads 2
 | RES2 M1 and M2, fold sources | 60 | 60 |
 | RES2 M5, tail | 63 | 63 |
 
-The same runs give the switches' vgs - vth in test mode: -130 mV for xint2_c2 M7, -162 mV for xdif2_i2 M7, and 237 and 219 mV for their PMOS-side pass devices M5. M11 and M15 show that the amplitude loop sits at its end at this point, with agc low and all of the steered current in the pair. The swing is then set by the pair's tanh, and a reference 14 % nearer the detector's rest share (M17 W=0.571) left it at 51.6 mV.
+The same runs give the switches' vgs - vth in test mode: -130 mV for xint2_c2 M7, -162 mV for xdif2_i2 M7, and 237 and 219 mV for their PMOS-side pass devices M5. M11 and M15 show that the amplitude loop sits near its end at this point, with agc low and nearly all of the steered current in the pair. On the extracted core with the test copies gated at the rail (below), a reference 14 % nearer the detector's rest share (M17 W=0.571) left the swing at 51.6 mV against 51.2 mV, while on the core as built W=0.54 took it from 51.2 to 48.9 mV (test_swing_hot.md).
 
 ## Fix
 

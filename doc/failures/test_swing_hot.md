@@ -6,7 +6,7 @@ The amplitude loop of `c2_test` compares the detector's M15 current with a refer
 
 ## Cause
 
-At 0.375 of the detector tail the loop settles where M15 has lost that share of its rest current, and at 85 C that takes more swing than 65 mV. At ss_cold, -40 C and 1.62 V the loop is at its end (c2_test M11 at -47 mV and M15 at -7 mV in test mode, `trim_sweep` on the schematic, `/tmp/testmode/ts2_ss`), so there the swing is set by the pair's tanh.
+At 0.375 of the detector tail the loop settles where M15 has lost that share of its rest current, and at 85 C that takes more swing than 65 mV. At ss_cold, -40 C and 1.62 V the loop is near its end (c2_test M11 at -47 mV and M15 at -7 mV in test mode, `trim_sweep` on the schematic, `/tmp/testmode/ts2_ss`), so there the swing moves little with the reference.
 
 The fold-side peak is a separate matter. DIF2 sees the whole swing on c2, and at ss_cold its fold sides rest at about 17 mV over their resistors (3 uA, where the plan keeps 5 uA for DIF2). At 49 mV on c2 they swing 78 % of that. Even at the window's lower end of 40 mV they would swing about 64 %, so no setting of the loop meets this line at ss_cold with today's OTA.
 
