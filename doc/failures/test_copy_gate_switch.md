@@ -16,9 +16,9 @@ The fold diode's gate sits near 0.8 V at ss_cold, -40 C and 1.62 V, so the pass 
 
 In the schematic the gated gate node carries only the copy's gate and two junctions, so this resistance leaves its pole far above 2 MHz and the switch moves the schematic oscillator by 0.2 %. The drawn core adds about 10 fF of extracted wiring to each gated gate node (4.4 fF to vss, 2.1 fF to gn, 1.4 fF to run, 0.43 fF to the copy's own output), and there the same switches cost 4 %.
 
-We ran development decks on the cells of the runs above: the channel at code 14, an AC from 1 to 4 MHz for the notch, then a 60 us test-mode transient with the oscillator read over 20 clk_osc periods from 40 us. Every row is at ss, -40 C, 1.62 V, code 14.
+We ran development decks (`/tmp/testmode/dev`, ngspice by hand with the runs' .spiceinit) on the cells of the runs above: the channel at code 14, an AC from 1 to 4 MHz for the notch, then a 60 us test-mode transient with the oscillator read over 20 clk_osc periods from 40 us. Every row is at ss, -40 C, 1.62 V, code 14.
 
-| deck | notch | oscillator | notch against oscillator |
+| deck | notch | oscillator | notch over oscillator, less 1 |
 |---|---|---|---|
 | extracted core, as built | 2.227 MHz | 2.0450 MHz | 8.9 % |
 | schematic core, as built | 2.207 MHz | 2.3333 MHz | -5.4 % |
@@ -35,7 +35,7 @@ The notch is left blank where the 1 Ohm replacement also drops the parking devic
 
 So the F7 mirror poles are not the cause. Their wiring costs the oscillator 1 % and leaves the notch alone. The gated gate switches cost 4 %, and only on the drawn core.
 
-The G_T divider's DC current (c2 is held at vcm while the divider aims at 0.64 vdd, 82 mV lower at 1.62 V) does unbalance INT2 in test mode. Its fold sources read 11.8 and 21.6 mV over their resistors at the test-mode operating point, and 16.0 and 17.8 mV with the divider returned to vcm. With the switches fixed this does not move the oscillator, so `c2_test` is left as it is.
+The G_T divider's DC current (c2 is held at vcm while the divider aims at 0.64 vdd, 82 mV lower at 1.62 V) does unbalance INT2 in test mode. Its fold sources read 11.8 and 21.6 mV over their resistors at the test-mode operating point, and 16.0 and 17.8 mV with the divider returned to vcm. With the switches fixed this does not move the oscillator, so the divider is left as it is.
 
 What remains after the fix is mostly not in the test loop. With C_L1 and C_L3 made smaller the single null moves up by 1.19 times, as the sections' zeros do, while the oscillator stays put, so the null at ss_cold is the sections' pair. The model puts the drawn core's resonator zero 4.0 % below them there (2.1265 against 2.215 MHz, doc/model.md) and its own test-mode oscillation at 2.1218 MHz, which the fixed core's 2.1236 MHz now matches. The rest of test_frequency at ss_cold is therefore the split between the resonator's zero and the sections' zeros, which the capacitors' predistortion is meant to close.
 
