@@ -42,8 +42,8 @@ set nfet = msky130_fd_pr__nfet_01v8
 
 * test-mode loop: gated copies, RES2, the bias lines and c2_test, printed one by one
 set gated = ( xresonator.xcore.xint2_c2 xresonator.xcore.xdif2_i2 xresonator.xcore.xdif2_c2 xresonator.xcore.xdif2_a2 )
-set looppfet = ( xbias.xm3 xbias.xm4 xbias.xm5 xresonator.xtest.xm3 xresonator.xtest.xm4 xresonator.xtest.xm18 xresonator.xtest.xm19 )
-set loopnfet = ( xbias.xm1 xbias.xm2 xbias.xm6 xbias.xm13 xresonator.xres2_a2.xm3 xresonator.xres2_a2.xm4 xresonator.xtest.xm5 xresonator.xtest.xm6 xresonator.xtest.xm7 xresonator.xtest.xm8 xresonator.xtest.xm11 xresonator.xtest.xm12 xresonator.xtest.xm13 xresonator.xtest.xm14 xresonator.xtest.xm15 xresonator.xtest.xm16 xresonator.xtest.xm17 )
+set looppfet = ( xbias.xm3 xbias.xm4 xbias.xm5 xbias.xm21 xbias.xm22 xbias.xm24 xresonator.xtest.xm3 xresonator.xtest.xm4 xresonator.xtest.xm18 xresonator.xtest.xm19 )
+set loopnfet = ( xbias.xm1 xbias.xm2 xbias.xm6 xbias.xm13 xbias.xm14 xbias.xm20 xbias.xm23 xbias.xmv1 xbias.xmv2 xresonator.xres2_a2.xm3 xresonator.xres2_a2.xm4 xresonator.xtest.xm5 xresonator.xtest.xm6 xresonator.xtest.xm7 xresonator.xtest.xm8 xresonator.xtest.xm11 xresonator.xtest.xm12 xresonator.xtest.xm13 xresonator.xtest.xm14 xresonator.xtest.xm15 xresonator.xtest.xm16 xresonator.xtest.xm17 )
 foreach copy $gated
   set looppfet = ( $looppfet {$copy}.xm1 {$copy}.xm2 )
   set loopnfet = ( $loopnfet {$copy}.xm3 {$copy}.xm4 )
@@ -60,8 +60,8 @@ set looppfet = ( $looppfet xresonator.xres2_a2.xm1 xresonator.xres2_a2.xm2 )
 set switchpfet = ( xbias.xm10 xbias.xm11 xresonator.xtest.xm1 )
 set switchnfet = ( xbias.xm7 xbias.xm8 xbias.xm9 xbias.xm12 xresonator.xtest.xm2 xresonator.xtest.xm9 xresonator.xtest.xm10 xresonator.xtest.xm20 )
 foreach copy $gated
-  set switchpfet = ( $switchpfet {$copy}.xm6 )
-  set switchnfet = ( $switchnfet {$copy}.xm5 {$copy}.xm7 {$copy}.xm8 )
+  set switchpfet = ( $switchpfet {$copy}.xm6 {$copy}.xm7 )
+  set switchnfet = ( $switchnfet {$copy}.xm5 {$copy}.xm8 )
 end
 
 op
