@@ -48,17 +48,12 @@ C {lab_pin.sym} 420 -160 0 1 {name=l15 lab=vdd}
 T {diode, same as each fold source} 440 -150 0 0 0.18 0.18 {}
 
 T {fold cascodes} 740 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -270 0 0 {name=R2 W=0.35 L=32.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 800 -300 0 0 {name=l88 lab=vdd}
-C {lab_pin.sym} 800 -240 0 0 {name=l89 lab=sf}
-C {lab_pin.sym} 780 -270 0 0 {name=l117 lab=vss}
-T {30k at half a unit drops what 10k drops under a fold source} 820 -290 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -160 0 0 {name=M4 L=1.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -190 0 1 {name=l19 lab=sf}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -160 0 0 {name=M4 L=1.5 W=1.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -190 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 780 -160 0 0 {name=l20 lab=vbpf}
 C {lab_pin.sym} 820 -130 0 1 {name=l21 lab=vbpf}
 C {lab_pin.sym} 820 -160 0 1 {name=l22 lab=vdd}
-T {Long PMOS diode under the fold-source drop: the fold sources keep a fixed share of the supply at every trim code, because a fold source out of saturation takes signal current from the fold node. W=2 leaves them 114 mV at ss_cold, -40 C, 1.62 V and code 14.} 840 -150 0 0 0.18 0.18 {}
+T {Long PMOS diode: vbpf sits one fold-source drop plus one cascode Vsg below vdd, as vbpc did when both cascodes shared it. At 1.98 V and ss it leaves the fold sources at the edge of saturation, and the gm they take there offsets the rise of the bias current with vdd (doc/failures/ota_headroom_hot.md).} 840 -150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -40 0 0 {name=M13 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -70 0 1 {name=l23 lab=vbpf}
 C {lab_pin.sym} 780 -40 0 0 {name=l24 lab=vbn}
