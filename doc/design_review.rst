@@ -203,9 +203,9 @@ These came out of the corners once the drawn core was in the channel. ``build/si
      - ``passband_8m`` (signoff/pending).
    * - F6
      - medium
-     - At ss_cold the part trims to code 14. At -40 C and 1.62 V the oscillator sits 8 % below the notch, and the drawn core runs at 1.69 to 1.73 MHz at 85 C (CI run of commit 7aa17a8). At -40 C the vbp sink of ota_bias is in triode and the fold sources carry less than 1.5 bias units (doc/failures/vbp_sink_headroom.md). The schematic sweep there shows every OTA device at least 47 mV from triode and the oscillator above the notch (run ``build/sim/h1_ts_ss_cold_-40_1.62``), so the cold gap on the drawn part is not explained yet.
-     - Not mended. At 85 C the part runs out of room on the PMOS side. vbpc follows vdd while the output copies sit at vcm, so the output cascodes leave saturation at 1.62 V and the fold sources at 1.98 V, and at 1.62 V no vbpc serves both (doc/failures/ota_headroom_hot.md). It needs a vbpc that follows vcm and about 100 mV more room in the OTA's copy stack, or a trim centre that leaves ss_cold lower codes.
-     - ``test_frequency`` and ``oscillation_frequency`` (signoff/pending), ``ota_dc`` in ``make review``.
+     - At ss_cold the part trims to code 14. At -40 C and 1.62 V the oscillator sat 8 % below the notch, and the drawn core runs at 1.69 to 1.73 MHz at 85 C (CI run of commit 7aa17a8). The schematic sweep showed the oscillator above the notch, so the cold gap lay in the drawn part.
+     - The cold gap was the gated copies' mirror-gate passes: an NMOS pass on gn, which sits at 0.8 to 0.9 V, has no overdrive at ss_cold, and on the drawn core its resistance with the gate node's wiring put the copy's pole near the oscillation. The gated copies are now switched on their cascode gates, with the mirror gates direct (doc/failures/gated_copy_gate_pass.md and test_copy_gate_switch.md), and ``testmode`` reads 0.07 % at ss_cold, 2.81 % at tt and 2.42 % at ff_hot (development run on the extracted core, commit cb86e22). At 85 C the drawn core still runs at 1.70 to 1.74 MHz, because the tail leaves saturation at ss and 85 C and the fold sources at 1.98 V (doc/failures/ota_headroom_hot.md).
+     - ``test_frequency``, ``oscillation_frequency`` (signoff/pending), ``ota_dc`` and ``trim_sweep`` in ``make review``.
    * - F7
      - medium
      - The drawn core's resonator in test mode peaks at 1.513 MHz in a small-signal AC at ss, 27 C, 1.8 V and trim 6, against 1.762 MHz with the core's schematic in its place, so a model built from the schematic OTA ran its oscillator 4.7 % fast at ss_cold and trimmed two codes low (doc/failures/model_agreement.md).
@@ -239,13 +239,13 @@ The revised plan's cases on the channel with its drawn core were taken in here. 
    * - R21
      - high
      - With 0.25 V of degeneration at 3.3 uA the fold diode is a 100 kOhm node, and at ss, -40 C and 1.62 V the tone's peak lifts its gate to 1.23 V, so a vbpc referred to VCM can't serve the fold cascodes too.
-     - Not built yet. The OTA still has one vbpc line that follows vdd and 5 kOhm under each NMOS mirror device. The fold cascodes' own line and the VCM-referred vbpc belong to the headroom work on the OTA.
-     - ``ota_dc`` and ``trim_sweep`` in ``make review``. oscillation_frequency and crossing_ff_hot_low stay in signoff/pending.
+     - The output cascodes and the PMOS mirror diodes' cascodes take vbpc from a PMOS replica that hangs 0.23 V above vcm (a follower on vcm and a Vgs multiplier in ota_bias), and the fold cascodes take a line of their own, vbpf, from the long diode that used to make the shared line. The output cascodes now keep 57 to 172 mV at ss_cold's four ends at code 14 and 106 mV at ff, 85 C, 1.62 V and code 0, against -148 and -20 mV before (``ota_dc``, runs ``build/sim/budget_ota_dc_*``). A fold line from a replica of the fold diode, and one from a replica of the fold-source drop, were built and measured. With today's 16 mV of mirror degeneration both left the notch 4.8 % apart between 1.62 and 1.98 V at ss_cold and -40 C, which notch_frequency can't absorb, so the vdd-referred line is kept until the degeneration of the noise work is in (doc/failures/ota_headroom_hot.md). The fold sources at ss and 1.98 V and the tail at ss and 85 C stay short of 50 mV (signoff/pending, ota_margin_ss).
+     - ``ota_dc``, ``tone_margin`` and ``trim_sweep`` in ``make review``, doc/ota_budget.md, and oscillation_frequency and notch_frequency at ss_cold's four ends.
    * - R22
      - medium
      - The plan still described a tanh limiter, which would settle at 52 to 106 mV at 85 C and swing each DIF2 fold side past a 3.3 uA bias.
-     - The amplitude loop in ``c2_test`` is what is built, and the datasheet describes it. DIF2 keeps its 5.25 uA fold sides in this design.
-     - ``testmode`` at every corner prints amp_final_mv. DIF2's fold-side peak beside it is not printed yet.
+     - The amplitude loop in ``c2_test`` is what is built, and its reference now sits at 0.405 of the detector tail, which keeps the swing at 47.6 to 58.9 mV at every corner and temperature end (doc/failures/test_swing_hot.md). ``testmode`` prints DIF2's fold-side peak beside amp_final_mv as fold_peak_pct: 36 % at tt, 35 % at ff_hot and 78 % at ss_cold, where DIF2's fold sides rest near 3 uA, not 5 uA. That case stays open (signoff/pending, dif2_fold_peak).
+     - ``testmode`` at every corner (amp_final_mv and fold_peak_pct).
    * - R23
      - high
      - Current mismatch and flicker both scale as gm_eff^2/(W L), so degeneration at a held pole improves copy mismatch only about 1.45 times, while each section's zero must track the resonator's within about 2 % (one sigma).
@@ -254,5 +254,5 @@ The revised plan's cases on the channel with its drawn core were taken in here. 
    * - R24
      - medium
      - At tt the trimmed notch shows nulls at 1.996 and 2.043 MHz while the oscillator reads 1.948 MHz, and no figure said which zero is where.
-     - Answered by the model, not yet mended. The model bench prints the three zeros apart beside its own nulls and oscillator. At tt it puts the resonator's zero at 1.972 MHz and both sections' zeros at 2.026 to 2.027 MHz, with its oscillator at 1.947 MHz, so the channel's lower null (1.996 MHz) is the resonator's and the upper one (2.043 MHz) the two sections' (run ``build/sim/model``, commit c93f579, doc/model.md). The predistortion of each capacitor that brings them within 1 % is part of the headroom work on the OTA.
-     - The model bench's zero figures at every corner.
+     - The model bench prints the three zeros apart, and the notch bench prints the nulls it finds. The section capacitors are predistorted from the model's zeros (``python3 -m sylna.model.predistort``, doc/model.md), which puts the model's three zeros at tt within 0.14 % (1.9807, 1.9834 and 1.9807 MHz, run ``build/sim/budget_model``), and the channel at tt shows one null (doc/failures/section_zero_split.md). At the temperature ends of ss_cold the zeros part again by up to 2 % (two nulls at -40 C and 1.62 V).
+     - The model bench's zero figures and the notch bench's nulls at every corner.

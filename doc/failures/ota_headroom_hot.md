@@ -52,35 +52,34 @@ At 1.98 V the fold sources come back into saturation and both frequencies rise 7
 
 The output cascodes and the fold cascodes now have lines of their own in `ota_bias`.
 
-- vbpc, for the output cascodes and the cascodes of the PMOS mirror diodes, is referred to vcm. An NMOS follower on vcm and a Vgs multiplier (RVA over RVB) carrying the same current put node bo 0.23 V above vcm at tt, and a PMOS diode at the output cascode's current density hangs from bo. The output cascodes' sources therefore sit at bo whatever the supply, and the PMOS copies take the rest of the supply.
-- vbpf, for the fold cascodes, is the old long PMOS diode (W=2 L=1.5) at half a unit under 30 kOhm, so it drops what a fold source and its 10 kOhm drop. The fold sources keep a fixed share of the supply.
+- vbpc, for the output cascodes and the cascodes of the PMOS mirror diodes, is referred to vcm. An NMOS follower on vcm and a Vgs multiplier (RVA over RVB, 210k over 600k) carrying the same current put node bo about 0.23 V above vcm at tt, and a PMOS diode at the output cascode's current density hangs from bo. The output cascodes' sources therefore sit at bo whatever the supply, and the PMOS copies take the rest of the supply.
+- vbpf, for the fold cascodes, is the long PMOS diode (W=1.2 L=1.5) that used to make the shared vbpc, so the fold sources see what they saw before.
 - The vbp diode, its sink and the vbnc generator are unchanged.
 
-`ota_dc` on the schematic at the trimmed codes now reads these least margins over the OTA and its two copies (the tail, pair, fold, mirror and copy devices), in mV:
+`ota_dc` on the schematic at the trimmed codes reads these least margins over the OTA and its two copies, in mV (runs in build/sim/budget_ota_dc_ss, _ff and _tt, `signoff sim signoff/sylna.toml ota_dc --corner C --at temp=T --at vdd=V --at low=CODE --at high=CODE --schematic`):
 
-| point | code | least OTA margin | device | output cascode | fold source | fold cascode |
-|---|---|---|---|---|---|---|
-| ss_cold, -40 C, 1.62 V | 14 | 63 | tail | 133 | 114 | 239 |
-| ss_cold, -40 C, 1.98 V | 14 | 60 | tail | 159 | 130 | 387 |
-| ss_cold, 85 C, 1.62 V | 14 | -49 | tail | 48 | 136 | 56 |
-| ss_cold, 85 C, 1.98 V | 14 | -52 | tail | 98 | 95 | 26 |
-| ff_hot, 85 C, 1.62 V | 0 | 69 | output cascode | 69 | 328 | 262 |
-| tt | 6 | 111 | tail | 117 | 204 | 269 |
+| point | code | least OTA margin | device | output cascode | fold source | fold cascode | tail |
+|---|---|---|---|---|---|---|---|
+| ss_cold, -40 C, 1.62 V | 14 | 60 | fold source | 146 | 60 | 298 | 64 |
+| ss_cold, -40 C, 1.98 V | 14 | -14 | fold source | 172 | -14 | 544 | 61 |
+| ss_cold, 85 C, 1.62 V | 14 | -48 | tail | 57 | 89 | 108 | -48 |
+| ss_cold, 85 C, 1.98 V | 14 | -89 | fold source | 111 | -89 | 243 | -51 |
+| ff_hot, 85 C, 1.62 V | 0 | 62 | copy source | 106 | 299 | 291 | 298 |
+| tt | 6 | 110 | fold source | 135 | 110 | 368 | 111 |
 
-The runs are `signoff sim signoff/sylna.toml ota_dc --corner C --at temp=T --at vdd=V --at low=CODE --at high=CODE --schematic`. The output cascode at ff_hot, 85 C and 1.62 V went from -20 to 69 mV, which closes that crossing (doc/crossings.md). The table is from the lines with RVA and RVB at 105 and 300 kOhm. At 210 and 600 kOhm, as kept, the least margin at code 0 on the four crossings is 57 to 80 mV, because the divider then takes under a quarter of the branch current at the lowest codes. The tail at ss and 85 C is not mended, because vcm stays near 1.15 V while the pair's Vgs at a 31 uA tail reaches 0.99 V. At 1.62 V there is no room to raise vcm: the tail (0.21 V of vdsat), the pair (0.99 V of Vgs) and the two PMOS devices of a copy (0.32 V) need 1.67 V with 50 mV on each.
-
-With the gated copies switched on their cascodes (gated_copy_gate_pass.md) the extracted channel at ss_cold reads, after the trim at 27 C and 1.8 V (code 13), a notch of 2.165, 2.259, 1.820 and 1.915 MHz at -40 C and 1.62 V, -40 C and 1.98 V, 85 C and 1.62 V, 85 C and 1.98 V (`signoff sim signoff/sylna.toml notch --corner ss_cold --samples 0 -j 4`), before the section capacitors were predistorted.
+The output cascodes hold at every point now: at ss, 85 C and 1.62 V they went from -148 to 57 mV, and at ff, 85 C and 1.62 V from -20 to 106 mV, which closes that crossing (doc/crossings.md). With the gated copies switched on their cascodes (gated_copy_gate_pass.md) the drawn core in test mode reads 2.139, 2.185, 1.738 and 1.697 MHz at ss_cold's four ends (-40 C and 1.62 V, -40 C and 1.98 V, 85 C and 1.62 V, 85 C and 1.98 V), against 1.722 and 1.693 MHz at 85 C before, so oscillation_frequency stays open at 85 C. The tail at ss and 85 C is not mended, because vcm stays near 1.15 V while the pair's Vgs at a 31 uA tail reaches 0.99 V. At 1.62 V there is no room to raise vcm: the tail (0.21 V of vdsat), the pair (0.99 V of Vgs) and the two PMOS devices of a copy (0.32 V) need 1.67 V with 50 mV on each. The fold sources at 1.98 V are discussed below.
 
 ## Attempts of the second pass
 
-We first built the lines as the plan describes them for the degenerated cell, and measured them on the present one. Every run is on the schematic cells unless marked extracted.
+We first built the lines as the plan describes them for the degenerated cell, and measured them on the present one. Every run is on the schematic cells unless marked extracted, and the extracted figures are from `notch` and from `resonator` (signoff/resonator.toml) at ss_cold's four ends, -40 C and 1.62 V, -40 C and 1.98 V, 85 C and 1.62 V, 85 C and 1.98 V.
 
 | attempt | what changed in ota_bias | result |
 |---|---|---|
-| 1 | vbp from a servo that drives the fold-source replica to a pair replica's current plus half a unit; vbpf from a replica of the fold diode (two fold mirrors and half the degeneration at one unit) lifted by a Vgs multiplier a quarter of a Vgs, through a second servo; vbnc from a cascode replica times 1.4; vbpc referred to vcm as kept | The fold current held half a unit at 1.62 V (5.2 uA at ss_cold, -40 C, against 2.4 uA), but at ss, 85 C and 1.62 V the fold sources sat 130 mV into triode. The extracted notch at ss_cold read 2.224, 2.317, 1.616 and 1.869 MHz at the four ends, and the drawn core in test mode 2.123, 2.229, 1.483 and 1.800 MHz. |
-| 2 | as 1, with the fold-line lift cut to a seventh of a Vgs | The fold sources at ss, 85 C and 1.62 V rose to -55 mV and the fold cascodes at ff_hot fell to -11 mV. The extracted notch at ss_cold read 2.224, 2.317, 1.611 and 1.869 MHz, so the supply and temperature spread stayed. |
-| 3 | the lines kept above | see Fix |
+| 1 | vbp from a servo that drives the fold-source replica to a pair replica's current plus half a unit; vbpf from a replica of the fold diode (two fold mirrors and half the degeneration at one unit) lifted a quarter of a Vgs by a Vgs multiplier, through a second servo; vbnc from a cascode replica times 1.4; vbpc referred to vcm as kept | The fold current held half a unit at 1.62 V (5.2 uA at ss_cold, -40 C, against 2.4 uA), but at ss, 85 C and 1.62 V the fold sources sat 130 mV into triode. Extracted notch 2.224, 2.317, 1.616 and 1.869 MHz, drawn core in test mode 2.123, 2.229, 1.483 and 1.800 MHz. notch_frequency fails at two ends. |
+| 2 | as 1, with the fold-line lift cut to a seventh of a Vgs | The fold sources at ss, 85 C and 1.62 V rose to -55 mV and the fold cascodes at ff_hot fell to -11 mV. Extracted notch 2.224, 2.317, 1.611 and 1.869 MHz. |
+| 3 | vbpf from a replica of the fold-source drop (the long diode at W=2 under 30 kOhm at half a unit), vbp and vbnc as before, vbpc as kept | Every OTA device keeps 60 mV or more at ss_cold, -40 C, both supplies, and the fold sources keep 95 mV at ss, 85 C and 1.98 V. With the section capacitors predistorted the extracted notch reads 2.161, 2.266, 1.801 and 1.874 MHz, so notch_frequency fails at -40 C and 1.98 V. The drawn core in test mode reads 2.118, 2.226, 1.728 and 1.807 MHz (before the predistortion). |
+| kept | vbpf from the long diode alone | extracted notch 2.145, 2.236, 1.786 and 1.781 MHz, drawn core 2.139, 2.185, 1.738 and 1.697 MHz |
 
-In attempts 1 and 2 the fold sources' drain followed the fold diode, so their share of the supply grew with vdd. A fold source's finite output resistance shunts the fold node, and with the ideal tail current held fixed the extracted notch at ss_cold, -40 C still moved 1.9 % from 1.62 to 1.98 V from this alone (trim_sweep at code 13 with the trim output replaced by 11.11 uA). A line referred to the fold diode becomes necessary once the NMOS mirrors carry 0.2 V of degeneration, because the fold diode's gate then rises into the fold cascode. With today's 16 mV of degeneration the fold diode sits low enough that the vdd-referred line serves.
+Attempt 3 shows what the fold sources' saturation at 1.98 V costs. The notch at ss_cold moves 4.8 % between 1.62 and 1.98 V at -40 C once every device is saturated, and the notch_frequency window leaves no room for that on top of ss_cold's 18 % drift from -40 to 85 C. Most of the supply dependence is in the bias current. Between 1.62 and 1.98 V at ss_cold and -40 C, I_ref into the trim rises 3.9 % (6.231 to 6.473 uA), the trim's reference diode 5.6 % and the trimmed tail current 6.0 % (11.11 to 11.78 uA), from channel-length modulation in the beta multiplier, in the trim's NMOS copy MN2 and in the trim's PMOS fingers. The model bench at the two supplies puts every copy's gm 4.5 % apart, 3 % of it from the tail current. The kept line leaves the fold sources at the edge of saturation at 1.98 V, and the gm they take there offsets most of the rise, as it did before this change. A cascode on the trim's fingers alone was tried: it held the fingers' vsd but left the reference side's 5.6 %, and its gate bias left the fingers 17 mV into triode, so it was not kept. The real cure is a bias current chain that does not follow vdd, cascoded from the beta multiplier to the trim's output.
 
-The rest of the notch's supply dependence is in the bias current. Between 1.62 and 1.98 V at ss_cold and -40 C, I_ref into the trim rises 3.9 % (6.231 to 6.473 uA) and the trimmed tail current 6.0 % (11.11 to 11.78 uA), from channel-length modulation in the beta multiplier's and the trim's PMOS mirrors. Before this change the fold sources left saturation at 1.98 V and took away about as much gm, so the notch happened to stay within 0.7 %.
+In attempts 1 and 2 the fold sources' drain followed the fold diode, so their share of the supply grew with vdd as well. A line referred to the fold diode becomes necessary once the NMOS mirrors carry 0.2 V of degeneration, because the fold diode's gate then rises into the fold cascode. With today's 16 mV of degeneration the fold diode sits low enough that the vdd-referred line serves.
