@@ -27,7 +27,7 @@ We ran development decks (`/tmp/testmode/dev`, ngspice by hand with the runs' .s
 | extracted, both changes above | | 2.1457 MHz | 3.8 % |
 | extracted, G_T divider returned to an ideal copy of vcm | 2.227 MHz | 2.0152 MHz | 10.5 % |
 | extracted, C_L1 and C_L3 at 0.7 times their area | 2.650 MHz | 2.0432 MHz | |
-| extracted, test copies gated at the vss rail (the fix below) | 2.227 MHz | 2.1236 MHz | 4.9 % |
+| extracted, test copies gated at the vss rail (tried below) | 2.227 MHz | 2.1236 MHz | 4.9 % |
 | the same, with the G_T divider returned to vcm | 2.227 MHz | 2.1249 MHz | 4.8 % |
 | schematic, test copies gated at the vss rail | 2.207 MHz | 2.3376 MHz | -5.6 % |
 
@@ -61,14 +61,14 @@ The same runs give the switches' vgs - vth in test mode: -130 mV for xint2_c2 M7
 
 ## Fix
 
-The fix lies in `ota_output_gated`, which this branch does not change. Development runs with the extracted core's two test copies rewired in the run's cells.spice were made:
+The built fix switches every gated copy on its cascode gates and takes the mirror gates straight from gp and gn (doc/failures/gated_copy_gate_pass.md), so no pass device sits on a signal node and no switch sits in series with a copy's current. It was chosen over the rail switch below because it needs no cell of its own for the two test copies and keeps DIF2's normal-mode +c2 and +A2 copies free of gate passes too, which are just as weak at ss_cold (162 mV below threshold).
+
+We first tried, in development runs on the extracted core with the two test copies rewired in the run's cells.spice, a switch at the vss rail:
 
 - the NMOS mirror device M4 takes its gate from gn directly, and M7 and M8 go,
 - R1's lower end goes to a new node, and a switch nfet_01v8 W=4 L=0.15 with its gate on en goes from that node to vss, where it has the whole supply as gate drive,
 - R1 of these two copies is shortened from L=5.38 to L=5.21 um, which takes off the switch's 158 Ohm (its gds at tt and at ss_cold, test mode), so that the copy's degeneration stays equal to the fold diode's,
 - the PMOS half keeps its pass device on gp, which conducts well (4.8 kOhm).
-
-DIF2's +c2 and +A2 copies are on in normal mode and keep their gate switches, because a switch in series with a normal-mode copy is not allowed. So the two test copies need a cell of their own, and the drawn core needs those two copies redrawn.
 
 Each run is `python3 benches/trimmed.py testmode` with the SIGNOFF variables pointing at the rewired cells and at the header of the as-built run of the same corner, with `c2_test` as it was before this note's other change (M17 W=0.5).
 
@@ -78,8 +78,6 @@ Each run is `python3 benches/trimmed.py testmode` with the SIGNOFF variables poi
 | tt | 2.42 %, trim 6 | 2.99 %, trim 6 | 2.49 %, trim 6 |
 | ff_hot | 2.18 %, trim 2 | 2.78 %, trim 2 | 2.29 %, trim 2 |
 
-The as-built column is `/tmp/testmode/tm_ss`, `tm_tt` and `tm_ff`, the rail-switch columns are `/tmp/testmode/dev_s1_ss`, `dev_s1_tt`, `dev_s1_ff`, `dev_s1c_ss`, `dev_s1c_tt` and `dev_s1c_ff`. Without the shorter R1 the switch's resistance costs 0.6 % at tt and ff_hot, and at ss_cold the faster oscillator moves the trim to code 15, where the vbp sink of ota_bias is deeper in triode (vbp_sink_headroom.md) and the notch moves up with it. DIF2's fold_peak_pct reads 82.0 % at ss_cold with the fix, against 81.7 % as built.
+The as-built column is `/tmp/testmode/tm_ss`, `tm_tt` and `tm_ff`, the rail-switch columns are `/tmp/testmode/dev_s1_ss`, `dev_s1_tt`, `dev_s1_ff`, `dev_s1c_ss`, `dev_s1c_tt` and `dev_s1c_ff`. Without the shorter R1 the switch's resistance costs 0.6 % at tt and ff_hot, and at ss_cold the faster oscillator moves the trim to code 15. DIF2's fold_peak_pct reads 82.0 % at ss_cold with that switch, against 81.7 % as built.
 
-## Still open
-
-test_frequency at ss_cold stays open at 4.2 % with the switch fixed, and the rest of it is the split between the resonator's zero and the sections' zeros at that corner. The temperature ends are no rows, but `testmode` reads 4.05 % at tt, -40 C, 5.32 % at ff_hot, -40 C and 3.07 % at ss_cold, 85 C with the switches as built (test_swing_hot.md). These were not run with the switch fixed.
+With the cascode-gated copies, the predistorted section capacitors and the new bias lines, `testmode` reads 0.07 % at ss_cold, 2.81 % at tt and 2.42 % at ff_hot (gated_copy_gate_pass.md). The temperature ends are no rows, and they were read only with the switches as built: 4.05 % at tt, -40 C, 5.32 % at ff_hot, -40 C and 3.07 % at ss_cold, 85 C (test_swing_hot.md).
