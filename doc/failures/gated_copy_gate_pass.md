@@ -23,4 +23,4 @@ The copies are now switched on their cascode gates, which carry no signal. vbpc 
 | `testmode`, extracted core, cascode passes | tt | 1.958 MHz | 2.061 MHz | 4.99 |
 | `testmode`, extracted core, cascode passes | ff_hot | 1.913 MHz | 2.004 MHz | 4.56 |
 
-These are development runs with the bias lines of the same change, before the section capacitors were predistorted: `signoff sim signoff/sylna.toml trim_sweep --corner ss_cold --at temp=-40 --at vdd=1.62 --at low=14 --at high=14 --schematic -j 1` (the cascode-pass line from the same deck with the gated cell edited in its cells.spice), and `signoff sim signoff/sylna.toml testmode --corner CORNER --samples 0 -j 1`. The oscillator now sits about 5 % below the notch at every corner, a systematic offset rather than a corner effect.
+These are development runs with the first bias lines of this change (attempt 1 in doc/failures/ota_headroom_hot.md), before the section capacitors were predistorted: `signoff sim signoff/sylna.toml trim_sweep --corner ss_cold --at temp=-40 --at vdd=1.62 --at low=14 --at high=14 --schematic -j 1` (the cascode-pass line from the same deck with the gated cell edited in its cells.spice), and `signoff sim signoff/sylna.toml testmode --corner CORNER --samples 0 -j 1`. With the bias lines as kept and the predistorted section capacitors, `testmode` on the extracted core reads 0.07 % at ss_cold (2.138 against 2.140 MHz), 2.81 % at tt and 2.42 % at ff_hot (development run at commit cb86e22).
