@@ -41,3 +41,15 @@ No k meets both. The widest spread that any k serves under the step rule is 1 + 
 **What would make it fit.** Holding ff_hot as it is, ss_cold's tail must come down to 3.13 · 4.74 = 14.84 Iu. Its code at trim 6 (336) must then reach the target over a tail ratio of 14.84/8.5, which needs n ≥ ln(336/262.3)/ln(14.84/8.5) = 0.44 on average from code 6 to the top, against 0.35 today. This is the raise of n at the top codes that the new output and fold cascode lines are meant to give. Once they are in, the same command on the new corner and sample runs gives the k and unit range, and `TRIM_OFFSET` and the trim mirror's fingers change together. The fixed fingers and the bit and reference fingers are written by xschem/generator/trim.py, so the change goes into that script and trim.sch is generated from it again.
 
 **A search that stops one code short.** At ss_cold the search reads trim 6 (336), predicts 13 with the fixed exponent of 0.4, reads 13 (273) and its neighbour 14 (267), and stops at 14, 1.8 % from the target. With the part's own exponent (0.35) the prediction would have been 15, where that exponent puts the code near 261.5, 0.3 % from the target. Trim 15 was not read. `TRIM_EXPONENT` stays at 0.4 until the exponents are measured again on the new bias lines.
+
+## The exponents on the new bias lines
+
+With vbpc referred to vcm, the fold cascodes on their own line and the gated copies switched on their cascodes (commit cb86e22), the same command on the testmode bench's reads at tt, ss_cold and ff_hot on the extracted core gives:
+
+| part | reads (trim: code) | n | exact trim | tail (Iu) | step |
+|---|---|---|---|---|---|
+| tt | 6: 262, 5: 277 | 0.445 | 5.98 | 8.48 | 5.7 % |
+| ss_cold | 6: 335, 13: 272, 14: 268 | 0.237 | 15.57 | 18.07 | 1.3 % |
+| ff_hot | 6: 200, 2: 268, 3: 244 | 0.468 | 2.21 | 4.71 | 9.8 % |
+
+The ratio the corners need grows to 3.84, and under the step rule no offset serves more than 3.23 (at k = 2.94). The output cascodes no longer leave saturation at the top codes, but ss_cold's exponent near the top did not rise. Its fold sources still starve at 1.62 V (vbp_sink_headroom.md) and its tail sits at the edge at 85 C, so the gm gained per code stays low there. The offset therefore stays at k = 2.5, and trim_step stays in signoff/pending. This is the third recorded attempt, after the arithmetic on the first channel's reads and the k = 3.5 trial above.
