@@ -41,8 +41,8 @@ Every gain, attenuation and input-referred noise figure is taken from the mixer'
 |---|---|---|
 | bias | `bias` | constant-gm beta multiplier (res_high_po, K=4, W=4 L=4 replica of the pair's W/L), start-up, vcm from a replica Vgs multiplied by 1.46, a PTAT/R current for the test cells |
 | trim | `trim` | binary-weighted mirror, tail = Iu (2.5 + code), Iu = 2 I_ref/17, the input stage's and TIA's tails switched off in test mode |
-| OTA bias lines | `ota_bias` | vbn, vbp, the cascode gates vbpc and vbnc, and gated copies for sections 1 and 3 |
-| OTA | `ota`, `ota_output`, `ota_output_gated` | NMOS pair W=2 L=2 at 10.5 uA a side, PMOS fold sources, cascoded fold diodes and cross branches, cascoded copies, 5 kOhm res_high_po under every NMOS mirror device against flicker noise |
+| OTA bias lines | `ota_bias` | vbn and vbp, vbpc for the output cascodes 0.23 V above vcm (a follower on vcm, a Vgs multiplier and a replica of the output cascode), vbpf for the fold cascodes from a long diode under vdd, vbnc, and gated copies of vbn and vbp for sections 1 and 3 |
+| OTA | `ota`, `ota_output`, `ota_output_gated` | NMOS pair W=2 L=2 at 10.5 uA a side, PMOS fold sources, cascoded fold diodes and cross branches, cascoded copies, 5 kOhm res_high_po under every NMOS mirror device against flicker noise. The gated copies are switched on their cascode gates, with their mirror gates on gp and gn directly |
 | test cells | `c2_test` | gated res_high_po loss G_T = 15 uS, a weak-inversion negative-gm pair on c2, and an amplitude loop that steers part of the pair's tail |
 | input stage | `input_stage` | regulated common gate, two matched copies into i1 and A1 |
 | TIA | `tia` | two-stage Miller, R_F = 200 kOhm res_high_po |
