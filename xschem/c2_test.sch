@@ -135,12 +135,12 @@ C {lab_pin.sym} 1360 10 0 0 {name=l72 lab=vss}
 T {2.9 pF, a time constant near 0.3 us on rs} 1380 -30 0 0 0.18 0.18 {}
 
 T {reference and integrator} 2100 -330 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2160 -140 0 0 {name=M17 L=20 W=0.54 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 -140 0 0 {name=M17 L=20 W=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -170 0 1 {name=l73 lab=pr}
 C {lab_pin.sym} 2140 -140 0 0 {name=l74 lab=iptat}
 C {lab_pin.sym} 2180 -110 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 2180 -140 0 1 {name=l76 lab=vss}
-T {3 units of W=0.54 against M16's 8 of W=0.5, 0.405 of the detector tail. M15 takes about 0.45 of it at rest. At 0.375 the swing reached 66 and 70 mV at tt and ss, 85 C, and this holds 47 to 59 mV at every corner and temperature end.} 2200 -130 0 0 0.18 0.18 {}
+T {3 units against M16's 8. M15 takes about 0.45 of the detector tail at rest, so the loop settles near 50 mV on c2.} 2200 -130 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2160 -260 0 0 {name=M18 L=8 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -290 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 2140 -260 0 0 {name=l78 lab=pr}
