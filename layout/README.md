@@ -12,6 +12,8 @@ INT2 and its five copies form the upper row of the block. DIF2 and its eight cop
 
 Every NMOS mirror device has a res_high_po of about 10 kOhm (W=0.35, L=10.8) between its source and vss, four in each OTA core and one in every output copy. They stand upright at the right end of their row, beside the two that degenerate the PMOS tail sources in each OTA core. They would make the rows more than twice as tall as the MOSFETs, so the row's tracks are placed from the MOSFETs alone and cross the resistors' bodies on metal2. A resistor reaches only about 1 um past the outermost track. Its end stubs are as wide as a via, because a track that ends beside the end contact otherwise leaves a metal1 notch under the 0.14 um spacing. Lying flat, the same resistors made the core 412 um wide and 94902 um² in area (build/sim/l2_drawn1), and standing them up with the tracks clear of them still cost 57325 um² and added about 4 fF to each A and I node (build/sim/l2_drawn2).
 
+The fold cascodes of both OTA cores take their gates from a track of their own, vbpf, beside vbpc, which now serves the output cascodes and the PMOS mirror diodes' cascodes alone. Each gated copy switches its two cascode gates (an NMOS pass from vbpc, a PMOS pass from vbnc, and a park device at each rail), while its mirror devices take gp and gn straight from the channel like every other copy, so no switch sits on a mirror gate (doc/failures/gated_copy_gate_pass.md).
+
 Every size comes from the table at the top of the script. LVS compares each device with the OTA schematics, so a resize of the OTA fails LVS until the table follows it.
 
 ## Capacitor array
