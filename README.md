@@ -74,4 +74,4 @@ Each bench run is one process on one thread (the channel bench starts its counte
 | flow (OpenROAD, 2 threads) | 181 s of CPU and 136 s of wall time in a development run | 1 | |
 | logic, tia_stb, input_stb, startup | a few seconds each | 1, 3, 3, 6 | |
 
-The whole of `.ci/run` took 2,041 s (34 minutes) on 8 cores, with 13,355 s of user CPU. The sign-off of the channel's rows took 1,610 s of it and its three planted faults another 357 s after them, while the drawn core's configuration ran beside it (690 s for its rows). The previous clean-clone run on this machine (commit 264e190) took 3,134 s with 20,250 s of user CPU, for the same benches, points and samples. Every bench ran 1.2 to 2.2 times faster in this run. The earlier run shared the machine with other work (a load average near 12), while this one had it to itself, and a development run of the notch bench at tt on the quiet machine took 47 s against 48 s here, so most of the difference is load, not design. CI is still bound by the CPU of all its runs together: about 13,000 s on 8 cores is 28 minutes at best, and the trim reads on the whole channel, the ladder benches' 0.2 ns steps and the twelve drawn-core points hold most of it.
+The whole of `.ci/run` took 2,041 s (34 minutes) on 8 cores, with 13,355 s of user CPU. The sign-off of the channel's rows took 1,610 s of it and its three planted faults another 357 s after them, while the drawn core's configuration ran beside it (690 s for its rows). The previous clean-clone run on this machine (commit 264e190) took 3,134 s with 20,250 s of user CPU, for the same benches, points and samples. Every bench ran 1.1 to 2.2 times faster in this run. The earlier run shared the machine with other work (a load average near 12), while this one had it to itself, and a development run of the notch bench at tt on the quiet machine took 47 s against 48 s here, so most of the difference is load, not design. CI is still bound by the CPU of all its runs together: about 13,000 s on 8 cores is 28 minutes at best, and the trim reads on the whole channel, the ladder benches' 0.2 ns steps and the twelve drawn-core points hold most of it.
