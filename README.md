@@ -28,7 +28,7 @@ Every figure below comes from one `bash .ci/run` on a clean clone of commit 57eb
 | input-referred noise at 700 kHz, .noise | <= 15 pA/rtHz | 31.4 pA/rtHz | 31.4 pA/rtHz | tt | no |
 | test-mode frequency against the notch | <= 3 % | 2.79 % | 2.79 % | tt (0.15 % at ss_cold, 2.36 % at ff_hot) | yes |
 | test-mode frequency, 12 mismatch samples | <= 3 % | | not measured, 13.8 % over eleven | tt, sample 8 too slow to start | no |
-| test-mode amplitude at 20 us against final | <= 10 % | 0.27 % | 0.32 % | ss_cold | yes |
+| test-mode amplitude at 20 us against final | <= 10 % | 0.26 % | 0.32 % | ss_cold | yes |
 | code against 16 counted periods | <= 1 count | 0.48 | 0.59 | ff_hot | yes |
 | supply current, test mode off | <= 1.1 mA | 0.82 mA | | tt only | yes |
 | TIA phase margin into the sampler, all 16 codes | >= 45 deg | | 64.8 deg | ss_cold | yes |

@@ -26,7 +26,7 @@ Every gain, attenuation and input-referred noise figure is taken from the mixer'
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iin | in | mixer current, AC-coupled, the input stage holds its own DC level |
-| out | out | TIA output, vcm +-0.3 V for a 3 uA peak input (99.7 dB re 1 V/A at 100 kHz from the mixer's current, notch bench at tt in the CI run of commit 264e190, extracted core) |
+| out | out | TIA output, vcm +-0.3 V for a 3 uA peak input (99.7 dB re 1 V/A at 100 kHz from the mixer's current, notch bench at tt in the CI run of commit 57eb2a5, extracted core) |
 | hold | out | the ADC sampler's 0.5 pF held node |
 | clk32 | in | 32 MHz clock of the sampler (tracks while high) and of the counter |
 | rst_n | in | counter reset, active low |
@@ -73,52 +73,52 @@ The tester trims each part once, at 27 C and 1.8 V, through the code. The oscill
 3. Read the neighbour of that trim on the side of the target, unless the code already equals the target or the neighbour lies outside 0 to 15.
 4. Keep the trim whose code is nearest the target. On a tie the higher code is kept, because it is the smaller frequency error.
 
-This takes two or three reads of 20 us of settling and 16 periods each. A part is rejected when any read returns 1023 (a dead or stuck oscillator). For example, the typical part of the CI run of commit 264e190 read 263 at trim 6, which predicted trim 6 again, then read 250 at trim 7 and kept trim 6 (263 against a target of 262.3).
+This takes two or three reads of 20 us of settling and 16 periods each. A part is rejected when any read returns 1023 (a dead or stuck oscillator). For example, the typical part of the CI run of commit 57eb2a5 read 262 at trim 6, which predicted trim 6 again, then read 277 at trim 5 and kept trim 6 (262 against a target of 262.3). The slow part (ss_cold) read 335 at trim 6, 272 at trim 13 and 268 at trim 14 and kept trim 14.
 
 Every trimmed bench repeats this procedure inside its own simulation, so a mismatch sample keeps its own trim, and then measures at its own temperature and supply.
 
 ## Results
 
-Every figure in this table comes from the clean-clone CI run of commit 264e190 (`signoff run` of signoff/sylna.toml and signoff/resonator.toml). "Extracted" means the channel with the drawn core's Magic extraction and every other cell from its schematic with junction areas and estimated wire loads. Each row is taken at the three corners, and at both temperature ends and both supply ends where it says so.
+Every figure in this table comes from the clean-clone CI run of commit 57eb2a5 (`signoff run` of signoff/sylna.toml and signoff/resonator.toml). "Extracted" means the channel with the drawn core's Magic extraction and every other cell from its schematic with junction areas and estimated wire loads. Each row is taken at the three corners, and at both temperature ends and both supply ends where it says so.
 
 | row | limit | tt, 27 C, 1.8 V | worst, where | source | met |
 |---|---|---|---|---|---|
-| attenuation at 2.0 MHz against 100 kHz, after trim | >= 30 dB | 111.7 dB | 57.6 dB, ss_cold, 85 C, 1.98 V | extracted | yes |
-| the same, 12 mismatch samples at tt | >= 30 dB | | 56.0 dB, sample 2 | extracted | yes |
-| notch frequency after trim | 1.76 to 2.24 MHz | 1.996 MHz | 1.781 MHz (85 C) and 2.227 MHz (-40 C), ss_cold, 1.62 V | extracted | yes |
-| the same, 12 mismatch samples at tt | 1.76 to 2.24 MHz | | 1.626 and 2.268 MHz, samples 10 and 3 | extracted | no |
-| gain at 0.5 MHz against 100 kHz | +-1 dB | 0.00 dB | -0.12 dB, ff_hot, 85 C, 1.62 V | extracted | yes |
-| gain at 8 MHz against 100 kHz | +-1 dB | -0.76 dB | -1.47 dB, ss_cold, -40 C, 1.62 V | extracted | no |
-| THD, 3 uA peak at 700 kHz, at the sampled output | <= 1 % | 0.15 % | 0.46 %, ss_cold | extracted | yes |
-| input-referred noise at 700 kHz, from .noise | <= 15 pA/rtHz | 31.0 pA/rtHz | 31.0 pA/rtHz, tt | extracted | no |
-| test-mode frequency against the notch | <= 3 % | 2.42 % | 8.21 %, ss_cold | extracted | no |
-| the same, 12 mismatch samples at tt | <= 3 % | | 19.1 %, sample 10 | extracted | no |
-| test-mode amplitude at 20 us against final | <= 10 % | 0.26 % | 0.70 %, ss_cold | extracted | yes |
-| code against 16 counted periods | <= 1 count | 0.09 | 0.69, ff_hot | extracted | yes |
-| supply current, test mode off | <= 1.1 mA | 0.79 mA | tt only | extracted | yes |
+| attenuation at 2.0 MHz against 100 kHz, after trim | >= 30 dB | 110.1 dB | 53.8 dB, ss_cold, 85 C, 1.98 V | extracted | yes |
+| the same, 12 mismatch samples at tt | >= 30 dB | | 59.8 dB, sample 7 | extracted | yes |
+| notch frequency after trim | 1.76 to 2.24 MHz | 2.006 MHz | 1.762 MHz (85 C) and 2.218 MHz (-40 C), ss_cold, 1.98 V | extracted | yes |
+| the same, 12 mismatch samples at tt | 1.76 to 2.24 MHz | | 1.752 and 2.282 MHz, samples 12 and 9 | extracted | no |
+| gain at 0.5 MHz against 100 kHz | +-1 dB | 0.00 dB | +0.06 dB, ss_cold, 85 C, 1.62 V | extracted | yes |
+| gain at 8 MHz against 100 kHz | +-1 dB | -0.74 dB | -0.81 dB, tt, 85 C, 1.98 V | extracted | yes |
+| THD, 3 uA peak at 700 kHz, at the sampled output | <= 1 % | 0.13 % | 0.44 %, ss_cold | extracted | yes |
+| input-referred noise at 700 kHz, from .noise | <= 15 pA/rtHz | 31.4 pA/rtHz | 31.4 pA/rtHz, tt | extracted | no |
+| test-mode frequency against the notch | <= 3 % | 2.79 % | 2.79 %, tt (0.15 % at ss_cold, 2.36 % at ff_hot) | extracted | yes |
+| the same, 12 mismatch samples at tt | <= 3 % | | not measured: sample 8 starts too slowly, and eleven read up to 13.8 % (sample 12) | extracted | no |
+| test-mode amplitude at 20 us against final | <= 10 % | 0.26 % | 0.32 %, ss_cold | extracted | yes |
+| code against 16 counted periods | <= 1 count | 0.48 | 0.59, ff_hot | extracted | yes |
+| supply current, test mode off | <= 1.1 mA | 0.82 mA | tt only | extracted | yes |
 | TIA phase margin into the sampler, all 16 codes | >= 45 deg | | 64.8 deg, ss_cold | schematic | yes |
 | input stage phase margin with the mixer, all 16 codes | >= 45 deg | | 47.5 deg, ff_hot | schematic | yes |
 | ladder ripple 20 to 25 us after a 1 uA step | <= 1 mV | | 0.080 mV, ss_cold | extracted | yes |
-| the same 4.5 to 6.5 us after the step, 12 mismatch samples at tt | <= 1 mV | | 0.52 mV, sample 8 | extracted | yes |
+| the same 4.5 to 6.5 us after the step, 12 mismatch samples at tt | <= 1 mV | | 0.56 mV, sample 8 | extracted | yes |
 | reference current after a supply ramp (1 and 100 us) | >= 4 uA | | 6.23 uA, ss_cold, 1 us | schematic | yes |
-| channel rejection of the 2.0 MHz spur against a 700 kHz tone, trimmed through the counter | >= 30 dB | 76.3 dB | 68.9 dB, ss_cold | extracted | yes |
-| model notch against the transistors' | <= 3 % | 1.50 % | 1.50 %, tt (0.61 % at ss_cold, 1.05 % at ff_hot) | model against extracted | yes |
-| drawn core alone, oscillation after a one-point trim | 1.76 to 2.24 MHz | | 1.693 MHz, ss_cold, 85 C, 1.98 V | extracted | no |
+| channel rejection of the 2.0 MHz spur against a 700 kHz tone, trimmed through the counter | >= 30 dB | 75.0 dB | 63.1 dB, ff_hot | extracted | yes |
+| model notch against the transistors' | <= 3 % | 1.97 % | 1.97 %, ff_hot (0.67 % at ss_cold) | model against extracted | yes |
+| drawn core alone, oscillation after a one-point trim | 1.76 to 2.24 MHz | | 1.696 MHz, ss_cold, 85 C, 1.98 V (1.733 and 1.736 MHz at ss_cold and ff_hot, 85 C, 1.62 V) | extracted | no |
 | counter bench failures and unknown outputs after reset | 0 | 0 and 0 | no corner | RTL | yes |
 | counter flow on sky130hd: setup and hold slack, 5 % derate | >= 0 ns | | 22.54 ns (slow), 0.198 ns (fast) | routed | yes |
 | counter flow: violations after detailed routing | 0 | | 0 | routed | yes |
-| stretch: attenuation at tt | >= 40 dB | 111.7 dB | tt only | extracted | yes |
-| stretch: notch spread over -40 to 85 C at a fixed trim | <= 6 % | | 11.8 %, ss_cold | extracted | no |
+| stretch: attenuation at tt | >= 40 dB | 110.1 dB | tt only | extracted | yes |
+| stretch: notch spread over -40 to 85 C at a fixed trim | <= 6 % | | 10.5 %, ss_cold | extracted | no |
 
-The rows not met are listed in signoff/pending with their attempts, which are recorded under doc/failures/. The model's own figures (its three zeros, each OTA's noise share, the sensitivity to each OTA's excess phase, the A2 loops' Q and its mismatch population) are in doc/model.md. Over temperature at the trimmed code the model puts the notch at 2.106, 2.026 and 1.932 MHz at -40, 27 and 85 C at tt.
+The rows not met are listed in signoff/pending with their attempts, which are recorded under doc/failures/. The model's own figures (its three zeros, each OTA's noise share, the sensitivity to each OTA's excess phase, the A2 loops' Q and its mismatch population) are in doc/model.md. Over temperature at the trimmed code the model puts the notch at 2.050, 1.972 and 1.880 MHz at -40, 27 and 85 C at tt.
 
 ## Plots
 
 | plot | what it shows | run |
 |---|---|---|
-| `doc/plots/response_corners.png` | mixer current to out after trim at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V) and ff_hot (85 C, 1.98 V), on the notch bench's 100 kHz grid | notch bench, CI run of commit 264e190 |
-| `doc/plots/noise_tt.png` | input-referred noise from .noise at tt, trimmed, with the 15 pA/rtHz limit and the 700 kHz tone marked | noise bench, CI run of commit 264e190 |
-| `doc/plots/testmode_startup_tt.png` | c2 after test_en rises on the trimmed typical part, which reads code 263 | testmode bench, CI run of commit 264e190 |
+| `doc/plots/response_corners.png` | mixer current to out after trim at tt (27 C, 1.8 V), ss_cold (-40 C, 1.62 V) and ff_hot (85 C, 1.98 V), on the notch bench's 100 kHz grid | notch bench, CI run of commit 57eb2a5 |
+| `doc/plots/noise_tt.png` | input-referred noise from .noise at tt, trimmed, with the 15 pA/rtHz limit and the 700 kHz tone marked | noise bench, CI run of commit 57eb2a5 |
+| `doc/plots/testmode_startup_tt.png` | c2 after test_en rises on the trimmed typical part, which reads code 262 | testmode bench, CI run of commit 57eb2a5 |
 | `doc/plots/model_mismatch.png` | the model's 10,000 mismatched parts, trimmed through their own oscillator | model_population bench, run build/sim/model_population of commit 1885a32, plotted by `benches/model_report.py` (doc/model.md) |
 | `doc/plots/resonator_core.png` | the drawn core | `make layout` (layout/README.md) |
 
