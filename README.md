@@ -38,7 +38,7 @@ Every figure below comes from one `bash .ci/run` on a clean clone of commit 57eb
 | reference current after a supply ramp | >= 4 uA | | 6.23 uA | ss_cold, 1 us ramp | yes |
 | channel rejection, trimmed through the counter, at typical | >= 30 dB | 75.0 dB | | tt only | yes |
 | channel rejection at every corner | >= 30 dB | 75.0 dB | 63.1 dB | ff_hot | yes |
-| model notch against the transistors' (model) | <= 3 % | 1.97 % | 1.97 % | ff_hot (0.67 % at ss_cold) | yes |
+| model notch against the transistors' (model) | <= 3 % | 1.70 % | 1.97 % | ff_hot (0.67 % at ss_cold) | yes |
 | counter bench failures, reset test unknowns | 0 | 0 and 0 | | no corner | yes |
 | counter flow: setup and hold slack, slow and fast libraries, 5 % derate | >= 0 ns | | 22.54 and 0.198 ns | slow (setup), fast (hold) | yes |
 | counter flow: violations after detailed routing | 0 | | 0 | | yes |

@@ -102,7 +102,7 @@ Every figure in this table comes from the clean-clone CI run of commit 57eb2a5 (
 | the same 4.5 to 6.5 us after the step, 12 mismatch samples at tt | <= 1 mV | | 0.56 mV, sample 8 | extracted | yes |
 | reference current after a supply ramp (1 and 100 us) | >= 4 uA | | 6.23 uA, ss_cold, 1 us | schematic | yes |
 | channel rejection of the 2.0 MHz spur against a 700 kHz tone, trimmed through the counter | >= 30 dB | 75.0 dB | 63.1 dB, ff_hot | extracted | yes |
-| model notch against the transistors' | <= 3 % | 1.97 % | 1.97 %, ff_hot (0.67 % at ss_cold) | model against extracted | yes |
+| model notch against the transistors' | <= 3 % | 1.70 % | 1.97 %, ff_hot (0.67 % at ss_cold) | model against extracted | yes |
 | drawn core alone, oscillation after a one-point trim | 1.76 to 2.24 MHz | | 1.696 MHz, ss_cold, 85 C, 1.98 V (1.733 and 1.736 MHz at ss_cold and ff_hot, 85 C, 1.62 V) | extracted | no |
 | counter bench failures and unknown outputs after reset | 0 | 0 and 0 | no corner | RTL | yes |
 | counter flow on sky130hd: setup and hold slack, 5 % derate | >= 0 ns | | 22.54 ns (slow), 0.198 ns (fast) | routed | yes |

@@ -29,11 +29,11 @@ The model trims itself as the datasheet trims a part. Its test-mode loop (INT2's
 
 | corner | channel reads (trim: code) | model reads | trim | model notch | channel notch | f_error_pct | cpu_s |
 |---|---|---|---|---|---|---|---|
-| tt | 6: 263, 7: 250 | 6: 263, 7: 251 | 6 | 1.9719 MHz | 2.0045 MHz | 1.63 % | 78 |
-| ss_cold | 6: 336, 13: 273, 14: 267 | 6: 337, 13: 272, 14: 267 | 14 | 2.1546 MHz | 2.1695 MHz | 0.69 % | 136 |
-| ff_hot | 6: 200, 2: 269, 3: 244 | 6: 200, 2: 271, 3: 244 | 2 | 1.9229 MHz | 1.9605 MHz | 1.92 % | 161 |
+| tt | 6: 262, 5: 277 | 6: 263, 7: 250 | 6 | 1.9721 MHz | 2.0063 MHz | 1.70 % | 83 |
+| ss_cold | 6: 335, 13: 272, 14: 268 | 6: 337, 13: 271, 14: 267 | 14 | 2.1541 MHz | 2.1397 MHz | 0.67 % | 117 |
+| ff_hot | 6: 200, 2: 269, 3: 244 | 6: 200, 2: 270, 3: 243 | 2 | 1.9230 MHz | 1.9616 MHz | 1.97 % | 130 |
 
-Runs: `signoff sim signoff/sylna.toml model --corner CORNER`, /tmp/zeros/model_tt_p1, /tmp/zeros/model_ss_p1 and /tmp/zeros/model_ff_p1, with the predistorted section capacitors. cpu_s includes the transistors' trim and notch. Before the predistortion (commit c93f579) the errors were 1.50, 0.61 and 1.05 %.
+Runs: the model bench in the clean-clone CI run of commit 57eb2a5, with the predistorted section capacitors, the vcm-referred vbpc, the fold cascodes' own line and the cascode-gated copies. cpu_s includes the transistors' trim and notch. Before the predistortion (commit c93f579) the errors were 1.50, 0.61 and 1.05 %, and with the predistortion on the first bias lines 1.63, 0.69 and 1.92 % (development runs /tmp/zeros/model_*_p1, not kept).
 
 ## The three zeros
 
@@ -76,6 +76,8 @@ Each section's zero is set on the resonator's, because the trim reads the resona
 The tool works on the model's node capacitances. For each section node it takes the whole capacitance (the MIM, the OTA inputs, the output copies and any wiring) and its parasitic, which is the whole less the MIM. Each arm's zero goes as 1/sqrt(C_i·C_c) of its two whole node capacitances, so the product of the two is multiplied by (f_section/f_resonator)², with both zeros taken from the s-plane, and the product is split in the prototype's ratio C_C/C_L = 20.5/3.09. Each drawn value is the new whole capacitance less its parasitic. The zeros pull on each other a little, so the step is repeated on the model until it settles (twice was enough). The width follows from the MIM that the block bench simulated at the old width, scaled as (W + 0.15)², on a 0.01 um grid. The tool refuses parameters whose MIM values don't match the widths in the netlist, since the scaling would then start from the wrong size.
 
 An example at tt (model_tt_base): section 1's zero was 2.0269 MHz against the resonator's 1.9720 MHz, so the product of its node capacitances rose by (2.0269/1.9720)² = 1.0565. The whole capacitances of i1 and c1 were 12.509 and 1.898 pF with parasitics of 23.9 and 17.5 fF. Split in the prototype's ratio they became 12.901 and 1.945 pF, and the drawn values 12.877 and 1.927 pF, so xcc1 went from W = 78.81 to 80.04 um and xcl1 from 30.51 to 30.89 um. Section 3 came out at 80.02 and 30.88 um.
+
+The widths were kept when the OTA's bias lines and gated copies changed afterwards, because the model bench in the CI run of commit 57eb2a5 still puts the three zeros within 0.13 % of each other at tt (1.9721, 1.9746 and 1.9720 MHz) and within 0.04 % at ss_cold and ff_hot.
 
 ## Other figures
 

@@ -79,9 +79,9 @@ The model prints each transmission zero apart (doc/model.md). The section capaci
 
 | corner | section 1 | resonator | section 3 | spread | model notch | model agreement |
 |---|---|---|---|---|---|---|
-| tt | 1.9721 MHz | 1.9746 MHz | 1.9720 MHz | 0.13 % | 1.9721 MHz | 1.97 % |
+| tt | 1.9721 MHz | 1.9746 MHz | 1.9720 MHz | 0.13 % | 1.9721 MHz | 1.70 % |
 | ss_cold | 2.1545 MHz | 2.1543 MHz | 2.1537 MHz | 0.04 % | 2.1540 MHz | 0.67 % |
-| ff_hot | 1.9230 MHz | 1.9236 MHz | 1.9229 MHz | 0.04 % | 1.9229 MHz | 1.70 % |
+| ff_hot | 1.9230 MHz | 1.9236 MHz | 1.9229 MHz | 0.04 % | 1.9229 MHz | 1.97 % |
 
 Run: `signoff sim signoff/sylna.toml model --corner tt,ss_cold,ff_hot`, in build/sim/budget_model (commit cb86e22). The transistors' nulls at each corner's four temperature and supply ends are printed by the notch bench (null1_mhz and on), in the CI run that the README names. At tt, 27 C and 1.8 V the channel shows a single null, and at ss_cold's -40 C, 1.62 V end two nulls 1.9 % apart.
 
