@@ -204,7 +204,7 @@ These came out of the corners once the drawn core was in the channel. ``build/si
    * - F6
      - medium
      - At ss_cold the part trims to code 14. At -40 C and 1.62 V the oscillator sat 8 % below the notch, and the drawn core runs at 1.69 to 1.73 MHz at 85 C (CI run of commit 7aa17a8). The schematic sweep showed the oscillator above the notch, so the cold gap lay in the drawn part.
-     - The cold gap was the gated copies' mirror-gate passes: an NMOS pass on gn, which sits at 0.8 to 0.9 V, has no overdrive at ss_cold, and on the drawn core its resistance with the gate node's wiring put the copy's pole near the oscillation. The gated copies are now switched on their cascode gates, with the mirror gates direct (doc/failures/gated_copy_gate_pass.md and test_copy_gate_switch.md), and ``testmode`` reads 0.07 % at ss_cold, 2.81 % at tt and 2.42 % at ff_hot (development run on the extracted core, commit cb86e22). At 85 C the drawn core still runs at 1.70 to 1.74 MHz, because the tail leaves saturation at ss and 85 C and the fold sources at 1.98 V (doc/failures/ota_headroom_hot.md).
+     - The cold gap was the gated copies' mirror-gate passes: an NMOS pass on gn, which sits at 0.8 to 0.9 V, has no overdrive at ss_cold, and on the drawn core its resistance with the gate node's wiring put the copy's pole near the oscillation. The gated copies are now switched on their cascode gates, with the mirror gates direct (doc/failures/gated_copy_gate_pass.md and test_copy_gate_switch.md), and ``testmode`` reads 0.15 % at ss_cold, 2.79 % at tt and 2.36 % at ff_hot (CI run of commit 57eb2a5). At 85 C the drawn core still runs at 1.70 to 1.74 MHz at ss_cold, because the tail leaves saturation at ss and 85 C and the fold sources at 1.98 V, and at ff, 85 C and 1.62 V it fell from 1.789 to 1.736 MHz, because the vcm-referred vbpc leaves the test copies' PMOS sources at the edge there (doc/failures/ota_headroom_hot.md, CI run of commit 57eb2a5).
      - ``test_frequency``, ``oscillation_frequency`` (signoff/pending), ``ota_dc`` and ``trim_sweep`` in ``make review``.
    * - F7
      - medium
@@ -244,7 +244,7 @@ The revised plan's cases on the channel with its drawn core were taken in here. 
    * - R22
      - medium
      - The plan still described a tanh limiter, which would settle at 52 to 106 mV at 85 C and swing each DIF2 fold side past a 3.3 uA bias.
-     - The amplitude loop in ``c2_test`` is what is built, and its reference now sits at 0.405 of the detector tail, which keeps the swing at 47.6 to 58.9 mV at every corner and temperature end (doc/failures/test_swing_hot.md). ``testmode`` prints DIF2's fold-side peak beside amp_final_mv as fold_peak_pct: 36 % at tt, 35 % at ff_hot and 78 % at ss_cold, where DIF2's fold sides rest near 3 uA, not 5 uA. That case stays open (signoff/pending, dif2_fold_peak).
+     - The amplitude loop in ``c2_test`` is what is built, and the datasheet describes it. ``testmode`` now prints DIF2's fold-side peak beside amp_final_mv as fold_peak_pct: 41 % at tt and ff_hot and 82 % at ss_cold, where DIF2's fold sides rest near 3 uA, not 5 uA (CI run of commit 57eb2a5). At the corners' own points the swing is 51.7 to 63.9 mV, but at 85 C it reaches 66.4 mV at tt and 69.8 mV at ss_cold. A higher amplitude reference held 47.6 to 58.9 mV everywhere, but let a mismatch sample's DC offset on c2 stop its oscillator, so it was taken back (doc/failures/test_swing_hot.md). Both cases stay open (signoff/pending, dif2_fold_peak and test_swing).
      - ``testmode`` at every corner (amp_final_mv and fold_peak_pct).
    * - R23
      - high
