@@ -67,7 +67,7 @@ The output cascodes and the fold cascodes now have lines of their own in `ota_bi
 | ff_hot, 85 C, 1.62 V | 0 | 62 | copy source | 106 | 299 | 291 | 298 |
 | tt | 6 | 110 | fold source | 135 | 110 | 368 | 111 |
 
-The output cascodes hold at every point now: at ss, 85 C and 1.62 V they went from -148 to 57 mV, and at ff, 85 C and 1.62 V from -20 to 106 mV, which closes that crossing (doc/crossings.md). With the gated copies switched on their cascodes (gated_copy_gate_pass.md) the drawn core in test mode reads 2.139, 2.185, 1.738 and 1.697 MHz at ss_cold's four ends (-40 C and 1.62 V, -40 C and 1.98 V, 85 C and 1.62 V, 85 C and 1.98 V), against 1.722 and 1.693 MHz at 85 C before, so oscillation_frequency stays open at 85 C. The tail at ss and 85 C is not mended, because vcm stays near 1.15 V while the pair's Vgs at a 31 uA tail reaches 0.99 V. At 1.62 V there is no room to raise vcm: the tail (0.21 V of vdsat), the pair (0.99 V of Vgs) and the two PMOS devices of a copy (0.32 V) need 1.67 V with 50 mV on each. The fold sources at 1.98 V are discussed below.
+The output cascodes hold at every point now: at ss, 85 C and 1.62 V they went from -148 to 57 mV, and at ff, 85 C and 1.62 V from -20 to 106 mV, which closes that crossing (doc/crossings.md). With the gated copies switched on their cascodes (gated_copy_gate_pass.md) the drawn core in test mode reads 2.137, 2.185, 1.733 and 1.696 MHz at ss_cold's four ends (-40 C and 1.62 V, -40 C and 1.98 V, 85 C and 1.62 V, 85 C and 1.98 V), against 1.722 and 1.693 MHz at 85 C before, so oscillation_frequency stays open at 85 C (CI run of commit 57eb2a5). At ff, 85 C and 1.62 V it fell from 1.789 to 1.736 MHz in the same run. There the vcm-referred vbpc puts the test copies' PMOS sources at the edge of saturation (trim_sweep in test mode, doc/ota_budget.md), where the old vdd-referred line had left that room to the PMOS sources and squeezed the cascodes instead. The tail at ss and 85 C is not mended, because vcm stays near 1.15 V while the pair's Vgs at a 31 uA tail reaches 0.99 V. At 1.62 V there is no room to raise vcm: the tail (0.21 V of vdsat), the pair (0.99 V of Vgs) and the two PMOS devices of a copy (0.32 V) need 1.67 V with 50 mV on each. The fold sources at 1.98 V are discussed below.
 
 ## Attempts of the second pass
 
@@ -78,7 +78,7 @@ We first built the lines as the plan describes them for the degenerated cell, an
 | 1 | vbp from a servo that drives the fold-source replica to a pair replica's current plus half a unit; vbpf from a replica of the fold diode (two fold mirrors and half the degeneration at one unit) lifted a quarter of a Vgs by a Vgs multiplier, through a second servo; vbnc from a cascode replica times 1.4; vbpc referred to vcm as kept | The fold current held half a unit at 1.62 V (5.2 uA at ss_cold, -40 C, against 2.4 uA), but at ss, 85 C and 1.62 V the fold sources sat 130 mV into triode. Extracted notch 2.224, 2.317, 1.616 and 1.869 MHz, drawn core in test mode 2.123, 2.229, 1.483 and 1.800 MHz. notch_frequency fails at two ends. |
 | 2 | as 1, with the fold-line lift cut to a seventh of a Vgs | The fold sources at ss, 85 C and 1.62 V rose to -55 mV and the fold cascodes at ff_hot fell to -11 mV. Extracted notch 2.224, 2.317, 1.611 and 1.869 MHz. |
 | 3 | vbpf from a replica of the fold-source drop (the long diode at W=2 under 30 kOhm at half a unit), vbp and vbnc as before, vbpc as kept | Every OTA device keeps 60 mV or more at ss_cold, -40 C, both supplies, and the fold sources keep 95 mV at ss, 85 C and 1.98 V. With the section capacitors predistorted the extracted notch reads 2.161, 2.266, 1.801 and 1.874 MHz, so notch_frequency fails at -40 C and 1.98 V. The drawn core in test mode reads 2.118, 2.226, 1.728 and 1.807 MHz (before the predistortion). |
-| kept | vbpf from the long diode alone | extracted notch 2.145, 2.236, 1.786 and 1.781 MHz, drawn core 2.139, 2.185, 1.738 and 1.697 MHz |
+| kept | vbpf from the long diode alone | extracted notch 2.140, 2.218, 1.783 and 1.762 MHz, drawn core 2.137, 2.185, 1.733 and 1.696 MHz (CI run of commit 57eb2a5) |
 
 Attempt 3 shows what the fold sources' saturation at 1.98 V costs. The notch at ss_cold moves 4.8 % between 1.62 and 1.98 V at -40 C once every device is saturated, and the notch_frequency window leaves no room for that on top of ss_cold's 18 % drift from -40 to 85 C. Most of the supply dependence is in the bias current. Between 1.62 and 1.98 V at ss_cold and -40 C, I_ref into the trim rises 3.9 % (6.231 to 6.473 uA), the trim's reference diode 5.6 % and the trimmed tail current 6.0 % (11.11 to 11.78 uA), from channel-length modulation in the beta multiplier, in the trim's NMOS copy MN2 and in the trim's PMOS fingers. The model bench at the two supplies puts every copy's gm 4.5 % apart, 3 % of it from the tail current. The kept line leaves the fold sources at the edge of saturation at 1.98 V, and the gm they take there offsets most of the rise, as it did before this change. A cascode on the trim's fingers alone was tried: it held the fingers' vsd but left the reference side's 5.6 %, and its gate bias left the fingers 17 mV into triode, so it was not kept. The real cure is a bias current chain that does not follow vdd, cascoded from the beta multiplier to the trim's output.
 
