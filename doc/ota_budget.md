@@ -56,7 +56,7 @@ The 700 kHz tone of 3 uA peak from the mixer moves every node of the ladder, and
 
 Runs: `signoff sim signoff/sylna.toml tone_margin --corner CORNER --at temp=T --at vdd=V --at code=CODE --schematic`, in build/sim/budget_tone_ss, budget_tone_ff and budget_tone_tt (commit cb86e22). The fold diode cascodes, the PMOS mirror diodes' cascodes and the copies' NMOS cascodes keep more than 200 mV everywhere and are left out of the table.
 
-At tt every device keeps 84 mV or more at the tone's peak. At 1.62 V and ss_cold the DIF and RES OTAs run out of fold current: the fold sides rest near 2.4 uA there (the vbp sink is in triode, doc/failures/vbp_sink_headroom.md) and the tone's fold-side peak takes all of it, so at the peak the pair device drops out of saturation with its fold cascode. At ff and code 0 the tail is 9 uA, so the tone's output current reaches a third of the tail and the DIF and RES pairs leave saturation the same way. The plan's linearity line asks for 16 uA or more there, which the trim's unit and offset don't give (doc/failures/trim_range.md). ff_hot trims to code 2, where the tail is 16.3 uA at 85 C. THD itself stays under its limit at every corner (thd bench).
+At tt every device keeps 84 mV or more at the tone's peak. At 1.62 V and ss_cold the DIF and RES OTAs run out of fold current: the fold sides rest near 2.4 uA there (the vbp sink is in triode, doc/failures/vbp_sink_headroom.md) and the tone's fold-side peak takes all of it, so at the peak the pair device drops out of saturation with its fold cascode. At ff and code 0 the tail is 9 uA, so the tone's output current reaches a third of the tail and the DIF and RES pairs leave saturation the same way. The plan's linearity line asks for 16 uA or more there, which the trim's unit and offset don't give (doc/failures/trim_range.md). ff_hot trims to code 2, where the tail is 16.3 uA at 85 C. THD itself stays at 0.44 % or less at every corner (thd bench, CI run of commit 57eb2a5).
 
 ## Margins in test mode
 
@@ -83,7 +83,7 @@ The model prints each transmission zero apart (doc/model.md). The section capaci
 | ss_cold | 2.1545 MHz | 2.1543 MHz | 2.1537 MHz | 0.04 % | 2.1540 MHz | 0.67 % |
 | ff_hot | 1.9230 MHz | 1.9236 MHz | 1.9229 MHz | 0.04 % | 1.9229 MHz | 1.97 % |
 
-Run: `signoff sim signoff/sylna.toml model --corner tt,ss_cold,ff_hot`, in build/sim/budget_model (commit cb86e22). The transistors' nulls at each corner's four temperature and supply ends are printed by the notch bench (null1_mhz and on), in the CI run that the README names. At tt, 27 C and 1.8 V the channel shows a single null, and at ss_cold's -40 C, 1.62 V end two nulls 1.9 % apart.
+Run: `signoff sim signoff/sylna.toml model --corner tt,ss_cold,ff_hot`, in build/sim/budget_model (commit cb86e22). The transistors' nulls are printed by the notch bench (null1_mhz and on). In the CI run of commit 57eb2a5 the channel shows a single null at tt, 27 C and 1.8 V (2.0063 MHz, 111 dB) and at ff_hot, 85 C and 1.98 V (1.9616 MHz, 108 dB), and two nulls 1.8 % apart at ss_cold, -40 C and 1.62 V (2.1397 and 2.1789 MHz, 117 and 115 dB).
 
 ## Trim
 
