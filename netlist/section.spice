@@ -22,7 +22,7 @@ xdif1_i1 vdd vss i1 dif1_gp1 dif1_gn2 vbpc vbnc ota_output
 xdif1_i2 vdd vss i2 dif1_gp2 dif1_gn1 vbpc vbnc ota_output
 xdif1_a2 vdd vss a2 dif1_gp2 dif1_gn1 vbpc vbnc ota_output
 
-* ladder capacitors, scaled to the OTA gm of 63 uS and its parasitic load
+* ladder capacitors, predistorted from the model's zeros so that each section's zero sits on the resonator's
 * C = 2 fF/um2 * (W + 0.15)^2 on the kit's model
 xcc1 i1 vss sky130_fd_pr__cap_mim_m3_1 W=80.04 L=80.04 MF=1 m=1
 xcl1 c1 vss sky130_fd_pr__cap_mim_m3_1 W=30.89 L=30.89 MF=1 m=1

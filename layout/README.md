@@ -44,6 +44,8 @@ The drawn checks come from `signoff run signoff/resonator.toml --only lock,drc,l
 | mirror gates (gn1, gn2, gp1, gp2 of both OTAs) | 49 to 77 fF each |
 | planted fault c2_unit_open | caught by LVS |
 
+After the fold cascodes took their own vbpf track and the gated copies their cascode-gate switches, the clean-clone CI run of commit 57eb2a5 read DRC and LVS clean (145 devices in netgen's count, 17 ports), 55118 um² (243 by 227 um) and 2322 fF of extracted wiring, and the planted fault was still caught by LVS.
+
 The core on the first OTA gave 50437 um², 2121 fF of wiring, 21.3 fF on a2 and 13.3 to 13.4 fF on the A and I nodes (build/sim/resonator_drawn). The difference comes from the 20 mirror resistors and the tracks they add to every row cell.
 
 The channel runs on the extracted core because resonator_core has its layout key in `signoff/sylna.toml`. The notch bench was run at tt, 27 C and 1.8 V with `signoff sim signoff/sylna.toml notch --corner tt --at temp=27 --at vdd=1.8 --samples 0 -j 1 --out build/sim/l2_notch`. The first OTA's column is the drawn core before the mirror resistors (build/sim/layout_notch_extracted7).
