@@ -2,7 +2,7 @@
 
 * In test mode DIF2's outputs to c2 and A2 are parked and two test outputs are switched in,
 * INT2 to c2 and DIF2 to i2, so C_L2 and C_C2 close a two-integrator loop at gm/sqrt(C_L2*C_C2).
-* Gating acts on mirror gates only. No switch sits in a normal-mode signal path.
+* Gating acts on cascode gates and tails. No switch sits on a mirror gate or in a signal path.
 .subckt resonator vdd vss i2 a2 c2 i1 a1 i3 a3 vcm vbn vbp vbpc vbpf vbnc run test_en iptat
 
 * INT2 and DIF2 with every output copy, C_L2 and C_C2

@@ -36,7 +36,7 @@ C {lab_pin.sym} -20 140 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 20 170 0 1 {name=l15 lab=s3}
 C {lab_pin.sym} 20 140 0 1 {name=l16 lab=vss}
 
-T {gate switches} 340 -260 0 0 0.25 0.25 {}
+T {cascode gate switches} 340 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -160 0 0 {name=M5 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -190 0 1 {name=l17 lab=vbpc}
 C {lab_pin.sym} 380 -160 0 0 {name=l18 lab=en}
