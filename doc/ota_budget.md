@@ -27,7 +27,7 @@ At rest every OTA's inputs and outputs sit at vcm, so one OTA with a +1 and a -1
 
 Runs: `signoff sim signoff/sylna.toml ota_dc --corner CORNER --at temp=T --at vdd=V --at low=CODE --at high=CODE --schematic`, in build/sim/budget_ota_dc_ss, budget_ota_dc_ff and budget_ota_dc_tt (commit cb86e22).
 
-Three cells miss the target. The tail at ss and 85 C has no room at 1.62 V, where the tail's vdsat (0.21 V), the pair's Vgs (0.99 V) and a copy's two PMOS devices (0.32 V) need 1.67 V with 50 mV on each, so it is shared between the tail and the output cascodes (57 mV). The fold sources at ss and 1.98 V sit at the edge of saturation on the vdd-referred vbpf line, which is kept because a fully saturated fold source leaves the notch 4.8 % higher at 1.98 V than at 1.62 V at ss_cold, and notch_frequency cannot absorb that (doc/failures/ota_headroom_hot.md).
+Four cells miss the target. The tail at ss and 85 C has no room at 1.62 V, where the tail's vdsat (0.21 V), the pair's Vgs (0.99 V) and a copy's two PMOS devices (0.32 V) need 1.67 V with 50 mV on each, so it is shared between the tail and the output cascodes (57 mV). The fold sources at ss and 1.98 V leave saturation (-14 mV at -40 C, -89 mV at 85 C) on the vdd-referred vbpf line, which is kept because a fully saturated fold source leaves the notch 4.8 % higher at 1.98 V than at 1.62 V at ss_cold, and notch_frequency cannot absorb that (doc/failures/ota_headroom_hot.md).
 
 ## Margins at the tone's peak
 
