@@ -53,7 +53,7 @@ C {lab_pin.sym} 820 -190 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 780 -160 0 0 {name=l20 lab=vbpf}
 C {lab_pin.sym} 820 -130 0 1 {name=l21 lab=vbpf}
 C {lab_pin.sym} 820 -160 0 1 {name=l22 lab=vdd}
-T {Long PMOS diode: vbpf sits one fold-source drop plus one cascode Vsg below vdd, as vbpc did when both cascodes shared it. At 1.98 V and ss it leaves the fold sources at the edge of saturation, and the gm they take there offsets the rise of the bias current with vdd (doc/failures/ota_headroom_hot.md).} 840 -150 0 0 0.18 0.18 {}
+T {Long PMOS diode: vbpf sits one fold-source drop plus one cascode Vsg below vdd, as vbpc did when both cascodes shared it. At 1.98 V and ss it leaves the fold sources just out of saturation, and the gm they take there offsets the rise of the bias current with vdd (doc/failures/ota_headroom_hot.md).} 840 -150 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -40 0 0 {name=M13 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -70 0 1 {name=l23 lab=vbpf}
 C {lab_pin.sym} 780 -40 0 0 {name=l24 lab=vbn}

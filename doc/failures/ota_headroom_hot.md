@@ -80,6 +80,6 @@ We first built the lines as the plan describes them for the degenerated cell, an
 | 3 | vbpf from a replica of the fold-source drop (the long diode at W=2 under 30 kOhm at half a unit), vbp and vbnc as before, vbpc as kept | Every OTA device keeps 60 mV or more at ss_cold, -40 C, both supplies, and the fold sources keep 95 mV at ss, 85 C and 1.98 V. With the section capacitors predistorted the extracted notch reads 2.161, 2.266, 1.801 and 1.874 MHz, so notch_frequency fails at -40 C and 1.98 V. The drawn core in test mode reads 2.118, 2.226, 1.728 and 1.807 MHz (before the predistortion). |
 | kept | vbpf from the long diode alone | extracted notch 2.140, 2.218, 1.783 and 1.762 MHz, drawn core 2.137, 2.185, 1.733 and 1.696 MHz (CI run of commit 57eb2a5) |
 
-Attempt 3 shows what the fold sources' saturation at 1.98 V costs. The notch at ss_cold moves 4.8 % between 1.62 and 1.98 V at -40 C once every device is saturated, and the notch_frequency window leaves no room for that on top of ss_cold's 18 % drift from -40 to 85 C. Most of the supply dependence is in the bias current. Between 1.62 and 1.98 V at ss_cold and -40 C, I_ref into the trim rises 3.9 % (6.231 to 6.473 uA), the trim's reference diode 5.6 % and the trimmed tail current 6.0 % (11.11 to 11.78 uA), from channel-length modulation in the beta multiplier, in the trim's NMOS copy MN2 and in the trim's PMOS fingers. The model bench at the two supplies puts every copy's gm 4.5 % apart, 3 % of it from the tail current. The kept line leaves the fold sources at the edge of saturation at 1.98 V, and the gm they take there offsets most of the rise, as it did before this change. A cascode on the trim's fingers alone was tried: it held the fingers' vsd but left the reference side's 5.6 %, and its gate bias left the fingers 17 mV into triode, so it was not kept. The real cure is a bias current chain that does not follow vdd, cascoded from the beta multiplier to the trim's output.
+Attempt 3 shows what the fold sources' saturation at 1.98 V costs. The notch at ss_cold moves 4.8 % between 1.62 and 1.98 V at -40 C once every device is saturated, and the notch_frequency window leaves no room for that on top of ss_cold's 18 % drift from -40 to 85 C. Most of the supply dependence is in the bias current. Between 1.62 and 1.98 V at ss_cold and -40 C, I_ref into the trim rises 3.9 % (6.231 to 6.473 uA), the trim's reference diode 5.6 % and the trimmed tail current 6.0 % (11.11 to 11.78 uA), from channel-length modulation in the beta multiplier, in the trim's NMOS copy MN2 and in the trim's PMOS fingers. The model bench at the two supplies puts every copy's gm 4.5 % apart, 3 % of it from the tail current. The kept line leaves the fold sources out of saturation at ss and 1.98 V (-14 mV at -40 C, -89 mV at 85 C), and the gm they take there offsets most of the rise, as it did before this change. A cascode on the trim's fingers alone was tried: it held the fingers' vsd but left the reference side's 5.6 %, and its gate bias left the fingers 17 mV into triode, so it was not kept. The real cure is a bias current chain that does not follow vdd, cascoded from the beta multiplier to the trim's output.
 
 In attempts 1 and 2 the fold sources' drain followed the fold diode, so their share of the supply grew with vdd as well. A line referred to the fold diode becomes necessary once the NMOS mirrors carry 0.2 V of degeneration, because the fold diode's gate then rises into the fold cascode. With today's 16 mV of degeneration the fold diode sits low enough that the vdd-referred line serves.
