@@ -68,7 +68,7 @@ review: all
 	signoff sim $(CONFIG) noise_budget --corner tt
 	signoff sim $(CONFIG) sampler --corner ss_cold
 	signoff sim $(CONFIG) trim_sweep --corner ss_cold --schematic --out $(BUILD)/sim/trim_sweep
-	signoff sim $(CONFIG) tone_margin --corner ss_cold --at temp=-40,85 --at vdd=1.62,1.98 --at code=13 --schematic --out $(BUILD)/sim/tone_margin
+	signoff sim $(CONFIG) tone_margin --corner ss_cold --at temp=-40,85 --at vdd=1.62,1.98 --at code=14 --schematic --out $(BUILD)/sim/tone_margin
 	signoff sim $(CONFIG) bias_dc --corner tt,ss_cold,ff_hot --at temp=-40,27,85 --at vdd=1.62,1.98 --out $(BUILD)/sim/bias_dc
 
 # the model at the three corners and its mismatch population at tt

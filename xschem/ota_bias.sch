@@ -139,19 +139,19 @@ C {lab_pin.sym} 1920 -240 0 1 {name=l87 lab=vdd}
 T {No degeneration, so the copies keep their current within 0.2 V of vdd} 1940 -230 0 0 0.18 0.18 {}
 
 T {output cascodes, referred to vcm} 2240 -440 0 0 0.25 0.25 {}
-T {The follower and the multiplier device carry the same current, so their Vgs cancel and bo sits at vcm plus RVA/RVB times one Vgs, about 0.23 V at tt. The replica diode then puts the output cascodes' sources at bo.} 2240 -420 0 0 0.18 0.18 {}
+T {The follower and the multiplier device carry nearly the same current, so their Vgs cancel and bo sits at vcm plus RVA/RVB times one Vgs, about 0.23 V at tt. The replica diode then puts the output cascodes' sources at bo.} 2240 -420 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 -340 0 0 {name=M22 L=1 W=24 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -370 0 1 {name=l90 lab=vdd}
 C {lab_pin.sym} 2280 -340 0 0 {name=l91 lab=pm}
 C {lab_pin.sym} 2320 -310 0 1 {name=l92 lab=bo}
 C {lab_pin.sym} 2320 -340 0 1 {name=l93 lab=vdd}
-T {1.5 units} 2340 -330 0 0 0.18 0.18 {}
+T {1.5 units, wide so that it keeps its current within 0.2 V of vdd} 2340 -330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -200 0 0 {name=MV2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -230 0 1 {name=l94 lab=bo}
 C {lab_pin.sym} 2280 -200 0 0 {name=l96 lab=bg}
 C {lab_pin.sym} 2320 -170 0 1 {name=l97 lab=av}
 C {lab_pin.sym} 2320 -200 0 1 {name=l98 lab=vss}
-T {multiplier} 2340 -190 0 0 0.18 0.18 {}
+T {multiplier, the follower's size, so that their Vgs cancel} 2340 -190 0 0 0.18 0.18 {}
 C {sky130_fd_pr/res_high_po.sym} 2160 -260 0 0 {name=RVA W=0.35 L=226 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2160 -290 0 0 {name=l99 lab=bo}
 C {lab_pin.sym} 2160 -230 0 0 {name=l100 lab=bg}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 2720 -370 0 1 {name=l113 lab=bo}
 C {lab_pin.sym} 2680 -340 0 0 {name=l114 lab=vbpc}
 C {lab_pin.sym} 2720 -310 0 1 {name=l115 lab=vbpc}
 C {lab_pin.sym} 2720 -340 0 1 {name=l116 lab=vdd}
-T {output cascode replica} 2740 -330 0 0 0.18 0.18 {}
+T {output cascode replica, the cascode's own size at its current} 2740 -330 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -200 0 0 {name=M14 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -230 0 1 {name=l162 lab=vbpc}
 C {lab_pin.sym} 2680 -200 0 0 {name=l163 lab=vbn}

@@ -57,7 +57,6 @@ RESONATOR_RUN = 40e-6
 AMPLITUDE_AT = 20e-6
 FREQUENCY_WINDOW = 20e-6
 FINAL_PERIODS = 10
-FOLD_PEAK_LIMIT_PCT = 60.0
 
 # DIF2's fold-diode sources, whose voltage over each 5 kOhm degeneration is its
 # fold-side current: the schematic core's names, then the extracted core's

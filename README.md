@@ -48,7 +48,7 @@ Every figure below comes from one `bash .ci/run` on a clean clone of commit 57eb
 
 Every row that is not met stands in `signoff/pending` with its reason and the notes that record the attempts on it. The stretch row on the temperature spread is the exception. A stretch row gates nothing, and `signoff run` prints it as a note and refuses a pending row under which nothing fails, so it stands here and in doc/failures/ota_headroom_hot.md. The pending list also holds the OTA's own budget items that are not met yet: its saturation margins at ss and 85 C and at 1.98 V, the test-mode swing at 85 C and DIF2's fold-side peak (doc/ota_budget.md). All four planted faults are caught: INT1's +i2 sign fails the test-mode amplitude row (testmode), a dropped INT3 +out copy fails the 0.5 MHz passband row (notch), a counter that counts 15 periods fails the counter bench, and two C_C2 units left off their track fail LVS of the drawn core.
 
-The OTAs' output cascodes take a vbpc referred to vcm, and their fold cascodes a line of their own, vbpf (doc/failures/ota_headroom_hot.md). The gated copies of the drawn core are switched on their cascode gates instead of their mirror gates, which brought the test-mode oscillator at ss_cold from 8.2 % below the notch to 0.15 % (doc/failures/gated_copy_gate_pass.md). The section capacitors are predistorted from the model's zeros, so the model puts the three zeros at tt at 1.9721, 1.9746 and 1.9720 MHz and the channel shows one null there (doc/model.md). The model trims itself through its own oscillator to the same code as the transistors at every corner (6, 14 and 2). doc/ota_budget.md holds the OTA's margins by role, its zeros and its trim, and the counter's checks and its flow are described in doc/counter.md.
+The OTAs' output cascodes take a vbpc referred to vcm, and their fold cascodes a line of their own, vbpf (doc/failures/ota_headroom_hot.md). The gated copies of the drawn core are switched on their cascode gates instead of their mirror gates, which brought the test-mode oscillator at ss_cold from 8.2 % below the notch (CI run of commit 264e190) to 0.15 % (this run), both on the extracted core (doc/failures/gated_copy_gate_pass.md). The section capacitors are predistorted from the model's zeros, so the model bench of this run puts the three zeros at tt at 1.9721, 1.9746 and 1.9720 MHz, and the extracted channel's notch bench finds one null there (doc/model.md). The model trims itself through its own oscillator to the same code as the transistors at every corner (6, 14 and 2). doc/ota_budget.md holds the OTA's margins by role, its zeros and its trim, and the counter's checks and its flow are described in doc/counter.md.
 
 ### The drawn core
 
