@@ -56,22 +56,22 @@ The OTAs' output cascodes take a vbpc referred to vcm, and their fold cascodes a
 
 ### CPU time per bench
 
-Each bench run is one process on one thread (the channel bench starts its counted reads as child processes of its own). The times are the cpu_s figures of the same CI run, in which both configurations shared the 8 cores.
+Each bench run is one process on one thread (the channel bench starts its counted reads as child processes of its own). The times are the cpu_s figures of the final clean-clone CI run, of commit 3060be8, whose sign-off tables match those of 57eb2a5 figure for figure. Both configurations shared the 8 cores.
 
 | bench | CPU of one run | runs in CI | CPU in all |
 |---|---|---|---|
-| notch | 48 s at tt, up to 145 s (ss_cold, -40 C, 1.62 V) | 12 at the corners, 1 at tt, 12 mismatch samples, and the int3_out_missing fault's 12 | 2,526 s, and 695 s for the fault |
-| testmode | 101 s at tt, 118 s at ss_cold | 3 at the corners, 12 mismatch samples (11 finished), and the int1_sign fault's 3 | 1,273 s, and 299 s for the fault |
-| channel | 505 s at tt, 511 s at ss_cold, 563 s at ff_hot | 3 | 1,579 s |
-| ladder_mismatch | 138 s on average, 170 s at most | 12 | 1,660 s |
-| ladder_stb | 421 to 444 s | 3 | 1,301 s |
-| resonator (drawn core) | 171 s on average, 282 s at most | 12 | 2,055 s |
-| thd | 200 to 286 s | 3 | 718 s |
-| model | 83 s at tt, 117 s at ss_cold, 130 s at ff_hot | 3 | 329 s |
-| noise | 82 to 115 s | 3 | 309 s |
-| tempco | 50 to 71 s | 3 | 187 s |
-| supply | 92 s | 1 | 92 s |
+| notch | 53 s at tt, up to 109 s | 12 at the corners, 1 at tt, 12 mismatch samples, and the int3_out_missing fault's 12 | 2,002 s, and 1,069 s for the fault |
+| testmode | 100 s at tt, 138 s at ss_cold, 143 s at ff_hot, up to 164 s | 3 at the corners, 12 mismatch samples (11 finished), and the int1_sign fault's 3 | 1,702 s, and 466 s for the fault |
+| channel | 653 s at tt, 623 s at ss_cold, 712 s at ff_hot | 3 | 1,988 s |
+| ladder_mismatch | 204 s on average, 248 s at most | 12 | 2,445 s |
+| ladder_stb | 500 to 551 s | 3 | 1,579 s |
+| resonator (drawn core) | 132 s on average, 238 s at most | 12 | 1,585 s |
+| thd | 208 to 282 s | 3 | 740 s |
+| model | 109 s at tt, 132 s at ss_cold, 158 s at ff_hot | 3 | 399 s |
+| noise | 71 to 104 s | 3 | 274 s |
+| tempco | 64 to 96 s | 3 | 234 s |
+| supply | 106 s | 1 | 106 s |
 | flow (OpenROAD, 2 threads) | 181 s of CPU and 136 s of wall time in a development run | 1 | |
 | logic, tia_stb, input_stb, startup | a few seconds each | 1, 3, 3, 6 | |
 
-The whole of `.ci/run` took 2,041 s (34 minutes) on 8 cores, with 13,355 s of user CPU. The sign-off of the channel's rows took 1,610 s of it and its three planted faults another 357 s after them, while the drawn core's configuration ran beside it (690 s for its rows). The previous clean-clone run on this machine (commit 264e190) took 3,134 s with 20,250 s of user CPU, for the same benches, points and samples. Every bench ran 1.1 to 2.2 times faster in this run. The earlier run shared the machine with other work (a load average near 12), while this one had it to itself, and a development run of the notch bench at tt on the quiet machine took 47 s against 48 s here, so most of the difference is load, not design. CI is still bound by the CPU of all its runs together: about 13,000 s on 8 cores is 28 minutes at best, and the trim reads on the whole channel, the ladder benches' 0.2 ns steps and the twelve drawn-core points hold most of it.
+This run of `.ci/run` took 2,361 s (39 minutes) on 8 cores, with 14,949 s of user CPU. The sign-off of the channel's rows took 1,759 s of it and its three planted faults another 554 s after them, while the drawn core's configuration ran beside it (541 s for its rows). The run of 57eb2a5 took 2,041 s with 13,355 s of user CPU, and the previous clean-clone run on this machine (commit 264e190) 3,134 s with 20,250 s, for the same benches, points and samples. The earlier run shared the machine with other work (a load average near 12), so most of that difference is load, not design. No run takes more than 12 minutes of one core, so CI is bound by the CPU of all its runs together: about 15,000 s on 8 cores is 31 minutes at best, and the trim reads on the whole channel, the ladder benches' 0.2 ns steps and the twelve drawn-core points hold most of it.
