@@ -41,7 +41,7 @@ First review of the plan
    * - R5
      - medium
      - Output conductance moves the notch away from the oscillator, so the trim centres the oscillator and not the notch.
-     - Cascoded copies, and cross branches cascoded like the copies. The oscillator sits 3.2 % below the notch at tt on the extracted core (``testmode``, signoff sim, run ``build/sim/mm_ext``), so the trim target is 256 / (1 - 0.032), set by ``OSCILLATOR_OFFSET_PCT`` in ``sylna/bench.py``.
+     - Cascoded copies, and cross branches cascoded like the copies. The trim target is 256 / (1 - 0.024), from the -2.4 % that the oscillator sat below the notch on the typical part at its trimmed code (``testmode``, extracted core, run ``build/sim/g4_testmode_tt``), set by ``OSCILLATOR_OFFSET_PCT`` in ``sylna/trim.py``. The offset moves with process and trim code, which a fixed target does not follow, because G_T and the negative-gm pair run from iptat and not from the trim (datasheet, Trim procedure).
      - ``testmode`` f_error_pct and ``notch`` f_notch_mhz at every corner.
    * - R6
      - medium
@@ -160,7 +160,7 @@ The first channel was measured and read again against the plan, and six more cas
 Crossings of the corners
 ------------------------
 
-Each block's shortest bench was run once at the crossings of the specification's ranges (doc/crossings.md). The TIA lost its margin at low codes, which R18 mends. At ff devices, 85 C and 1.62 V the PMOS cascode of the output copies sits 20 mV into triode at code 0, which is listed in signoff/pending. The trimmed benches of the whole channel were not run at the crossings.
+Each block's shortest bench was run once at the crossings of the specification's ranges (doc/crossings.md). The TIA lost its margin at low codes, which R18 mends. At ff devices, 85 C and 1.62 V the PMOS cascode of the output copies sat 20 mV into triode at code 0 until vbpc was referred to vcm (doc/failures/ota_headroom_hot.md). On slow devices with low passives the trimmed channel misses two rows. Its gain at 8 MHz falls more than 1 dB below the 100 kHz gain at 1.62 V, and its notch rises above 2.24 MHz at -40 C and 1.98 V, because the test-mode oscillator there sits more than 3 % below the notch at the trim point and the trim lands high. Both are listed in signoff/pending (crossing_rc_low). The crossings at which the whole channel was not run are named in doc/crossings.md.
 
 Findings on the trimmed channel
 -------------------------------

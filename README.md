@@ -26,7 +26,7 @@ Every figure below comes from one `bash .ci/run` on a clean clone of commit 57eb
 | gain at 8 MHz against 100 kHz, from the mixer | +-1 dB | -0.74 dB | -0.81 dB | tt, 85 C, 1.98 V | yes |
 | THD, 3 uA peak at 700 kHz, sampled output | <= 1 % | 0.13 % | 0.44 % | ss_cold | yes |
 | input-referred noise at 700 kHz, .noise | <= 15 pA/rtHz | 31.4 pA/rtHz | 31.4 pA/rtHz | tt | no |
-| test-mode frequency against the notch | <= 3 % | 2.79 % | 2.79 % | tt (0.15 % at ss_cold, 2.36 % at ff_hot) | yes |
+| test-mode frequency against the notch, trimmed part | <= 3 % | 2.79 % | 2.79 % | tt (0.15 % at ss_cold, 2.36 % at ff_hot) | yes |
 | test-mode frequency, 12 mismatch samples | <= 3 % | | not measured, 13.8 % over eleven | tt, sample 8 too slow to start | no |
 | test-mode amplitude at 20 us against final | <= 10 % | 0.26 % | 0.32 % | ss_cold | yes |
 | code against 16 counted periods | <= 1 count | 0.48 | 0.59 | ff_hot | yes |
@@ -46,7 +46,7 @@ Every figure below comes from one `bash .ci/run` on a clean clone of commit 57eb
 | stretch: attenuation at typical | >= 40 dB | 110.1 dB | | tt only | yes |
 | stretch: notch spread over temperature | <= 6 % | | 10.5 % | ss_cold | no |
 
-Every row that is not met stands in `signoff/pending` with its reason and the notes that record the attempts on it. The stretch row on the temperature spread is the exception. A stretch row gates nothing, and `signoff run` prints it as a note and refuses a pending row under which nothing fails, so it stands here and in doc/failures/ota_headroom_hot.md. The pending list also holds the OTA's own budget items that are not met yet: its saturation margins at ss and 85 C and at 1.98 V, the test-mode swing at 85 C and DIF2's fold-side peak (doc/ota_budget.md). All four planted faults are caught: INT1's +i2 sign fails the test-mode amplitude row (testmode), a dropped INT3 +out copy fails the 0.5 MHz passband row (notch), a counter that counts 15 periods fails the counter bench, and two C_C2 units left off their track fail LVS of the drawn core.
+Every row that is not met stands in `signoff/pending` with its reason and the notes that record the attempts on it. The stretch row on the temperature spread is the exception. A stretch row gates nothing, and `signoff run` prints it as a note and refuses a pending row under which nothing fails, so it stands here and in doc/failures/ota_headroom_hot.md. The pending list also holds the OTA's own budget items that are not met yet: its saturation margins at ss and 85 C and at 1.98 V, the test-mode swing at 85 C and DIF2's fold-side peak (doc/ota_budget.md). It holds the trimmed channel's two misses on slow devices with low passives as well (doc/crossings.md). All four planted faults are caught: INT1's +i2 sign fails the test-mode amplitude row (testmode), a dropped INT3 +out copy fails the 0.5 MHz passband row (notch), a counter that counts 15 periods fails the counter bench, and two C_C2 units left off their track fail LVS of the drawn core.
 
 The OTAs' output cascodes take a vbpc referred to vcm, and their fold cascodes a line of their own, vbpf (doc/failures/ota_headroom_hot.md). The gated copies of the drawn core are switched on their cascode gates instead of their mirror gates, which brought the test-mode oscillator at ss_cold from 8.2 % below the notch (CI run of commit 264e190) to 0.15 % (this run), both on the extracted core (doc/failures/gated_copy_gate_pass.md). The section capacitors are predistorted from the model's zeros, so the model bench of this run puts the three zeros at tt at 1.9721, 1.9746 and 1.9720 MHz, and the extracted channel's notch bench finds one null there (doc/model.md). The model trims itself through its own oscillator to the same code as the transistors at every corner (6, 14 and 2). doc/ota_budget.md holds the OTA's margins by role, its zeros and its trim, and the counter's checks and its flow are described in doc/counter.md.
 

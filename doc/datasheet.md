@@ -64,9 +64,13 @@ The squarer turns c2 into clk_osc. The counter waits 640 clk32 cycles (20 us) af
 | 291 | 1.76 MHz |
 | 1023 | dead, stuck or below 0.5 MHz |
 
+Because the input stage is off in test mode, iin's DC level moves during a read. After test_en falls, the 10 nF coupling capacitor recharges through the mixer's 20 kOhm with a time constant of 0.2 ms, and the normal-mode figures hold only once it has.
+
 ## Trim procedure
 
-The tester trims each part once, at 27 C and 1.8 V, through the code. The oscillator runs a little below the notch, so the target is 256 corrected by the characterised offset between the two, 256 / (1 + offset). With the offset of -2.4 % measured at tt on the extracted core, the target is 262.3. The same offset (`OSCILLATOR_OFFSET_PCT` in `sylna/trim.py`) is used by every bench that trims a part and by the model.
+The tester trims each part once, at 27 C and 1.8 V, through the code. The oscillator runs a little below the notch, so the target is 256 corrected by the characterised offset between the two, 256 / (1 + offset). With the offset of -2.4 %, measured on the typical part at its trimmed code (tt, extracted core), the target is 262.3. The same offset (`OSCILLATOR_OFFSET_PCT` in `sylna/trim.py`) is used by every bench that trims a part and by the model.
+
+Note that the offset is not fixed. It grows as the OTA tails shrink, because the test cells' loss G_T and their negative-gm pair run from iptat and do not follow the trim. At the trim point the oscillator sits more than 3 % below the notch on a slow part read at trim 6, on a fast part at its kept trim 2 and on a typical part at trim 5, so a code read at trim is not a reading of the notch to within 3 %. The test-mode row of the results holds on each corner's trimmed part.
 
 1. Set trim = 6 with test_en low, raise test_en, wait for done and read the code. Take test_en low again.
 2. Predict the trim from f proportional to (2.5 + trim)^0.4 and the target, and read it with its own rise of test_en.
@@ -91,7 +95,7 @@ Every figure in this table comes from the clean-clone CI run of commit 57eb2a5 (
 | gain at 8 MHz against 100 kHz | +-1 dB | -0.74 dB | -0.81 dB, tt, 85 C, 1.98 V | extracted | yes |
 | THD, 3 uA peak at 700 kHz, at the sampled output | <= 1 % | 0.13 % | 0.44 %, ss_cold | extracted | yes |
 | input-referred noise at 700 kHz, from .noise | <= 15 pA/rtHz | 31.4 pA/rtHz | 31.4 pA/rtHz, tt | extracted | no |
-| test-mode frequency against the notch | <= 3 % | 2.79 % | 2.79 %, tt (0.15 % at ss_cold, 2.36 % at ff_hot) | extracted | yes |
+| test-mode frequency against the notch, trimmed part | <= 3 % | 2.79 % | 2.79 %, tt (0.15 % at ss_cold, 2.36 % at ff_hot) | extracted | yes |
 | the same, 12 mismatch samples at tt | <= 3 % | | not measured: sample 8 starts too slowly, and eleven read up to 13.8 % (sample 12) | extracted | no |
 | test-mode amplitude at 20 us against final | <= 10 % | 0.26 % | 0.32 %, ss_cold | extracted | yes |
 | code against 16 counted periods | <= 1 count | 0.48 | 0.59, ff_hot | extracted | yes |
