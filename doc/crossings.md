@@ -29,6 +29,6 @@ The TIA lost its margin at the low trim codes on three crossings (26.1 degrees a
 
 At ff_hot_low the PMOS cascode of each output copy (M2 of `ota_output`) used to sit 20 mV into triode at code 0, because vbpc followed vdd while the Vgs-multiplied vcm of 1.22 V left 0.40 V for the two PMOS devices at 1.62 V. vbpc is now referred to vcm and the fold cascodes have a line of their own (doc/failures/ota_headroom_hot.md), and the OTA row above is from the run after that change. Code 15 leaves several devices out of saturation at every crossing, as at the sign-off corners, because no corner trims that high.
 
-On slow devices with low passives the trimmed channel misses two rows. Its gain at 8 MHz falls more than 1 dB below the 100 kHz gain at 1.62 V, and its notch rises above 2.24 MHz at -40 C and 1.98 V, because the test-mode oscillator there sits more than 3 % below the notch at the trim point and the trim lands high. The 8 MHz loss is the OTAs' excess phase on slow devices against smaller capacitors, and no trim code mends it. The attenuation at 2.0 MHz meets its row at every point that was run. The part was trimmed through the code at 27 C and 1.8 V as the datasheet trims, and its trim reads and its response from the mixer's current to out were run. Its `thd`, `noise`, `channel` and `ladder_stb` benches were not. Both misses are listed in signoff/pending (crossing_rc_low).
+On slow devices with low passives the trimmed channel misses two rows. Its gain at 8 MHz falls more than 1 dB below the 100 kHz gain at 1.62 V, and its notch rises above 2.24 MHz at -40 C and 1.98 V, because the test-mode oscillator there sits more than 3 % below the notch at the trim point and the trim lands high. The 8 MHz loss is the OTAs' excess phase on slow devices against smaller capacitors, and no trim code mends it. The attenuation at 2.0 MHz meets its row at every point that was run. The part was trimmed through the code at 27 C and 1.8 V as the datasheet trims, and its trim reads and its response from the mixer's current to out were run. None of its other benches were run. Both misses are listed in signoff/pending (crossing_rc_low).
 
 The whole channel was not run on fast devices with high passives (ff_rc_high). ss_cold_high and ff_hot_low pair devices with passives as ss_cold and ff_hot do. Of the whole channel's benches in CI only `notch` reaches their temperature and supply, at ss_cold and ff_hot. The others run once at each corner's own supply (`supply` at tt alone), so they were not run at those two crossings.
